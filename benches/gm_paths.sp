@@ -1,0 +1,75 @@
+* DRUHM gm_array path gains, phases and unit output impedance
+
+vdd vdd 0 {vdd}
+
+* bias, as the mirror diode in cmfb_bias
+ibias vdd vbn 20u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cbias vbn 0 2p
+
+* RF through the 100 ohm source
+vrfp rfe_p 0 dc 0 ac 0.5
+vrfn rfe_n 0 dc 0 ac 0.5 180
+rsp rfe_p rfp 50
+rsn rfe_n rfn 50
+
+* trim codes at 32
+vc05 c05 0 {vdd}
+vc95 c95 0 {vdd}
+
+xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n 0 0 0 0 0 c05 0 0 0 0 0 c95 vbn vdd 0 gm_array
+
+* Each output is terminated at the virtual-ground DC level. The mixer
+* switch and the TIA input add about 100 ohm, small against the path's
+* own output impedance, so the short-circuit current is what we compare.
+vap ia_p vx 0 ac 0
+van ia_n vx 0
+vbp ib_p vx 0
+vbn2 ib_n vx 0
+vcp ic_p vx 0
+vcn ic_n vx 0
+vvx vx 0 0.3
+
+.ac lin 3 {flo} {3*flo}
+.save i(vap) i(van) i(vbp) i(vbn2) i(vcp) i(vcn)
+
+.control
+set num_threads=1
+run
+let ga = (i(vap) - i(van))
+let gb = (i(vbp) - i(vbn2))
+let gc = (i(vcp) - i(vcn))
+
+* per unit, against path A
+let rb = gb / ga * 5 / 7
+let rc = gc / ga
+let eb = abs(mag(rb) - 1) * 100
+let ec = abs(mag(rc) - 1) * 100
+let pb = abs(ph(rb)) * 180 / pi
+let pc = abs(ph(rc)) * 180 / pi
+let gain_err_pct = vecmax(eb)
+if vecmax(ec) > gain_err_pct
+  let gain_err_pct = vecmax(ec)
+end
+let phase_err_deg = vecmax(pb)
+if vecmax(pc) > phase_err_deg
+  let phase_err_deg = vecmax(pc)
+end
+let gm_unit = mag(ga) / 5 * 1000
+let gm_unit_ms = gm_unit[0]
+let gm_unit_h3_ms = gm_unit[2]
+echo "gain_err_pct = $&gain_err_pct"
+echo "phase_err_deg = $&phase_err_deg"
+echo "gm_unit_ms = $&gm_unit_ms"
+echo "gm_unit_h3_ms = $&gm_unit_h3_ms"
+
+* unit output impedance at 2 fLO + IF, seen from the mixer
+let fz = frequency[0] * 2 + 5e6
+alter @vrfp[acmag] = 0
+alter @vrfn[acmag] = 0
+alter @vap[acmag] = 1
+ac lin 1 $&fz $&fz
+let z_unit_kohm = 5 / mag(i(vap)) / 1000
+echo "z_unit_kohm = $&z_unit_kohm"
+.endc
+.end

@@ -1,0 +1,119 @@
+* DRUHM weighted inverter transconductor array, 5 : 7 : 5 units with trim banks
+
+* One transconductor unit, a pseudo-differential pair of inverters.
+* The nfet current is set by the vbn mirror on the shared gate node gnp/gnn.
+* The pfet gate is AC-coupled to the RF and held at its drain's DC through
+* rfb, so there is no header and the supply only has to hold Vgs(n) plus a
+* saturated nfet drain. Every per-path impedance (cp, rfb, cout and the
+* devices' own capacitance) is per unit, so the three paths scale exactly.
+.subckt gm_unit rfp rfn gnp gnn gpp gpn intp intn outp outn vdd vss
+
+* p half
+xnp intp gnp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the 8/0.5 bias diode, 40 uA; L=0.5 for output resistance and matching
+xpp intp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so Vsg leaves the nfet 0.3 V of drain at ss -40 C
+xcpp rfp gpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ten times the pfet gate
+xrfp intp gpp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, well above the unit's own output resistance
+xcop intp outp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF output coupling, 2 kohm at 40 MHz
+
+* n half
+xnn intn gnn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpn intn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcpn rfn gpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrfn intn gpn vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcon intn outn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+.ends gm_unit
+
+* One trim slice, a scaled unit without passives, steered to either output.
+* sel high puts its current on the path's own polarity, low on the other,
+* so the slice always conducts and only its sign moves.
+.subckt gm_slice gnp gnn gpp gpn intp intn sel selb vdd vss
++ wnmos=0.42 lnmos=1.05 wpmos=0.42 lpmos=0.525 wsw=0.42
+
+xnp dp gnp vss vss sky130_fd_pr__nfet_01v8 w={wnmos} l={lnmos} ad={wnmos*0.29} as={wnmos*0.29} pd={2*(wnmos+0.29)} ps={2*(wnmos+0.29)}
+xpp dp gpp vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
+xnn dn gnn vss vss sky130_fd_pr__nfet_01v8 w={wnmos} l={lnmos} ad={wnmos*0.29} as={wnmos*0.29} pd={2*(wnmos+0.29)} ps={2*(wnmos+0.29)}
+xpn dn gpn vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
+
+* steering switches
+* The output node sits at 0.4 to 1.2 V over corners, so a plain nfet with its
+* gate at vdd has at least 0.8 V of overdrive.
+xs1 dp sel intp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+xs2 dp selb intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+xs3 dn sel intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+xs4 dn selb intp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+.ends gm_slice
+
+* Six offset-binary slices of 1/80 x 2^k of a unit, 0.25% x 2^k of a 5-unit
+* path. Code c gives (2c - 63) x 0.25%, so code 32 is +0.25% and the reach is
+* +-15.75% in 0.5% steps. W/L scales with weight. Below 0.42 um of width the
+* length grows instead, which is the only place where L differs from 0.5.
+.subckt gm_bank gnp gnn gpp gpn intp intn b0 b1 b2 b3 b4 b5 vdd vss
+xi0 b0 bb0 vdd vss gm_inv
+xi1 b1 bb1 vdd vss gm_inv
+xi2 b2 bb2 vdd vss gm_inv
+xi3 b3 bb3 vdd vss gm_inv
+xi4 b4 bb4 vdd vss gm_inv
+xi5 b5 bb5 vdd vss gm_inv
+xs0 gnp gnn gpp gpn intp intn b0 bb0 vdd vss gm_slice wnmos=0.42 lnmos=1.05 wpmos=0.42 lpmos=0.525
+xs1 gnp gnn gpp gpn intp intn b1 bb1 vdd vss gm_slice wnmos=0.42 lnmos=0.525 wpmos=0.8 lpmos=0.5
+xs2 gnp gnn gpp gpn intp intn b2 bb2 vdd vss gm_slice wnmos=0.8 lnmos=0.5 wpmos=1.6 lpmos=0.5
+xs3 gnp gnn gpp gpn intp intn b3 bb3 vdd vss gm_slice wnmos=1.6 lnmos=0.5 wpmos=3.2 lpmos=0.5
+xs4 gnp gnn gpp gpn intp intn b4 bb4 vdd vss gm_slice wnmos=3.2 lnmos=0.5 wpmos=6.4 lpmos=0.5
+xs5 gnp gnn gpp gpn intp intn b5 bb5 vdd vss gm_slice wnmos=6.4 lnmos=0.5 wpmos=12.8 lpmos=0.5
+.ends gm_bank
+
+* The 45 deg path's copy of the bank, 7/5 of every device, wired at code 32.
+* It gives the middle path the same share of slice current, gate load and
+* switch junctions per unit as the trimmed paths, with the same +0.25%.
+.subckt gm_bank_fixed gnp gnn gpp gpn intp intn vdd vss
+xs0 gnp gnn gpp gpn intp intn vss vdd vdd vss gm_slice wnmos=0.42 lnmos=0.75 wpmos=0.56 lpmos=0.5 wsw=0.59
+xs1 gnp gnn gpp gpn intp intn vss vdd vdd vss gm_slice wnmos=0.56 lnmos=0.5 wpmos=1.12 lpmos=0.5 wsw=0.59
+xs2 gnp gnn gpp gpn intp intn vss vdd vdd vss gm_slice wnmos=1.12 lnmos=0.5 wpmos=2.24 lpmos=0.5 wsw=0.59
+xs3 gnp gnn gpp gpn intp intn vss vdd vdd vss gm_slice wnmos=2.24 lnmos=0.5 wpmos=4.48 lpmos=0.5 wsw=0.59
+xs4 gnp gnn gpp gpn intp intn vss vdd vdd vss gm_slice wnmos=4.48 lnmos=0.5 wpmos=8.96 lpmos=0.5 wsw=0.59
+xs5 gnp gnn gpp gpn intp intn vdd vss vdd vss gm_slice wnmos=8.96 lnmos=0.5 wpmos=17.92 lpmos=0.5 wsw=0.59
+.ends gm_bank_fixed
+
+* code bit complement
+.subckt gm_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends gm_inv
+
+.subckt gm_array rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n
++ c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vbn vdd vss
+
+* shared nfet gate bias
+* 10 pF against about 1.2 pF of nfet gates, and 3.6 kohm to vbn: a 4 MHz
+* corner, which settles in 0.2 us and costs 1.4% of the 50 ohm source.
+xcgp rfp gnp sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcgn rfn gnn sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xrgp vbn gnp vss sky130_fd_pr__res_high_po w=1 l=10.1
+xrgn vbn gnn vss sky130_fd_pr__res_high_po w=1 l=10.1
+
+* path A, 0 deg, 5 units
+xa1 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa2 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa3 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa4 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa5 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xta gnp gnn gpap gpan inap inan c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 vdd vss gm_bank
+
+* path B, 45 deg, 7 units
+xb1 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb2 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb3 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb4 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb5 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb6 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb7 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xtb gnp gnn gpbp gpbn inbp inbn vdd vss gm_bank_fixed
+
+* path C, 90 deg, 5 units
+xc1 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc2 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc3 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc4 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc5 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xtc gnp gnn gpcp gpcn incp incn c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vdd vss gm_bank
+.ends gm_array

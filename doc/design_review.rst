@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work, from the requirements and the
+plan alone, by working concrete cases through it. Each finding below was fixed
+in the plan or in the circuit, and each names the test or run that covers it.
+A second reading of the plan added R9 and R10, which were checked by the
+shortest simulation that could show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A 12-bit ADC at 40 MS/s with a 50 mV cal tone cannot resolve the last
+       codes. One code moves H3 by 0.34 LSB, and 256 samples repeat 8 phases,
+       so the power sum is flat from 52 to 58 dBc.
+     - breaks hr3_cal
+     - 100 mV cal tone, 14-bit bench ADC AC-coupled at 20 kHz, 41.29 MHz
+       sampling (31 IF cycles in 256 samples). The model rounds as the ADC
+       does and draws an IF offset per seed.
+     - cal_bench case at the lowest gain with the optimum at 60 dBc ends
+       within one code of it; model_cal at ff
+     - no
+   * - R2
+     - 1.5 us channel runs at 960 MHz take 5 to 9 CPU-minutes each, and CI
+       cannot finish in 30 minutes.
+     - breaks CI
+     - 0.6 us runs at 120 MHz, one 2.5 us run at 40 MHz for start-up, one
+       fundamental run shared by model_agree, faults on short benches.
+     - .ci/run prints its wall time; the README gives the CPU time of one
+       120 MHz channel run
+     - yes
+   * - R3
+     - hr3_cal can pass with no mismatch drawn, because a block run through
+       the plain header gives zero sigma.
+     - headline row untested
+     - model_cal sets MC_MM_SWITCH=1 after the header with fixed seeds,
+       prints the sigmas and fails on zero. seed_cal reads the seed's own
+       values from the whole netlist.
+     - a pytest case that feeds a zero-sigma run and must fail; the
+       model_cal log
+     - no
+   * - R4
+     - A settle time taken against the end of a 1.5 us run can never exceed
+       2 us, and the AC-coupled gm bias never shows in the IF CM.
+     - start-up row cannot fail
+     - channel at 40 MHz runs 2.5 us, final value is the mean of the last IF
+       period, settle time is the last exit from the 10 mV band, gm bias
+       nodes included. The 120 MHz runs void themselves if a node still
+       drifts in the window.
+     - the startup row; a planted slow coupling network must fail it
+     - row yes, fault no
+   * - R5
+     - The 2 fLO products on the shared virtual ground return through every
+       unit's output resistance and fold to the IF (43 dBc at 40 MHz with
+       6 kohm units and 40 pF).
+     - model_err and hr3_seed at risk
+     - Units of high output impedance, C_x sized so the term stays under 2%,
+       and the model carries the term.
+     - gm_paths prints the unit impedance at 2 fLO + IF; model_err at 40 MHz
+     - bench yes, model no
+   * - R6
+     - The 45 deg quad's larger switches load lo1 and lo5 by 1.4 times, 10 to
+       15 ps late at ss, and Q2 has a smaller fan-out than the other stages.
+     - eats the HR3 budget
+     - Every LO line padded to the 7-unit quad load, a dummy quad on lo3 and
+       lo7, eight identical drivers, a dummy gate on Q2.
+     - lo_skew prints the path skews at each corner, at most 14 ps
+     - yes
+   * - R7
+     - The trim banks load the side paths only, 1.6% more loss and 0.2 to
+       0.5 deg more lag at 360 MHz.
+     - eats the ratio budget
+     - A 7:5 copy of the bank on the 45 deg path, wired at code 32.
+     - gm_paths prints gain and phase per unit against path A at fLO and
+       3 fLO, within 0.5% and 0.3 deg
+     - yes
+   * - R8
+     - cal_en acting on its rise alone loses the search on a fall, starts
+       nothing when high at reset release, and 64 measurements are fewer
+       than the 80 needed.
+     - calibration lost
+     - Level-sensitive cal_en, start at reset release when high, abort on a
+       fall keeping the best codes with done low, 128-measurement bound.
+     - cal_bench cases: toggled, held, pulsed, reset mid-search
+     - no
+   * - R9
+     - A self-biased inverter under a current header needs Vgs(n) + Vsg(p) +
+       Vsd(header) from 1.62 V at ss, -40 C. pfet_01v8 alone needs 1.1 V
+       there and nfet_01v8 0.72 V, so the unit sits in weak inversion.
+     - breaks gain and HR3 at ss
+     - No header. The nfet gates take vbn through 3.6 kohm and the RF through
+       a 10 pF coupling capacitor. Each pfet gate takes the RF through 1 pF
+       and its drain's DC through 200 kohm, so the stack needs only Vgs(n)
+       and a saturated nfet drain.
+     - gm_paths at ss; the operating-point table in the design notes
+     - yes
+   * - R10
+     - done is not defined after cal_en falls. A sticky done reads high at the
+       start of a second search, so the user stops it early.
+     - calibration lost
+     - done clears when cal_en falls, every rise of cal_en starts a fresh
+       search, and the user waits for done low before raising cal_en again.
+     - cal_bench case with two searches and no reset between them
+     - no
