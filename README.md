@@ -1,0 +1,50 @@
+# DRUHM
+
+DRUHM is the I channel of a self-calibrating harmonic-rejection downconverter for a sub-GHz multi-standard receiver, on SKY130. Three inverter transconductor paths weighted 5 : 7 : 5 feed NMOS current-mode switches on the 0, 45 and 90 degree phases of an LO from a TSPC divide-by-8. Their currents sum at the virtual ground of an RC transimpedance amplifier built around a fully differential two-stage Miller op-amp. The 0 and 90 degree paths carry 6-bit gain trims, whose third-harmonic vectors lie at right angles, so two codes can cancel both the gain and the phase error of the third-harmonic response. The LO runs from 40 to 120 MHz and the IF is 5 MHz.
+
+```
+ rfp,rfn ──(100 ohm)──► gm_array ──────────────────────────────────┐   c0[5:0]  ──► 0 deg trim bank
+                         5 units @0   7 units @45   5 units @90     │   c90[5:0] ──► 90 deg trim bank
+                         trim bank    fixed bank    trim bank       │
+                             │ ia±         │ ib±        │ ic±  (AC-coupled)
+                          quad A        quad B       quad C       dummy quad D
+                          lo0/lo4       lo1/lo5      lo2/lo6      lo3/lo7
+                             └─────────────┴──────┬─────┘
+                                   vxp,vxn (virtual ground, C_x)
+                                   tia: R_F || C_F around a 2-stage FD Miller op-amp ──► ifp,ifn
+                                     ▲ vcmfb, vbias
+                                   cmfb_bias: resistive CM sense, mirrors from ibias
+ clk8 (8 fLO) ──► lo_div8: buffer, 4 TSPC Johnson stages, 8 equal drivers ──► lo0..lo7
+```
+
+The calibration logic, the behavioural model and the drawn transconductor core are not built yet. They are listed, with every other open item, in `signoff/pending`.
+
+## Results
+
+Schematic simulations in ngspice with the kit's models, from the runs of `signoff run signoff/druhm.toml` (its `spec/table.md`). Trim codes are at 32 (nominal), with no mismatch. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source.
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the channel bench at the typical corner and prints its figures |
+| `make test` | runs the pytest tests of the measurement tools, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+`make sim CORNER=ss` runs another corner. Both need ngspice and the SKY130 kit under `PDK_ROOT`.
+
+`signoff` is a required tool. It runs the benches at the corners of the locked limits and judges every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off while one is.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and `druhm_i.spice`, the top level with estimated wire loads |
+| `benches/` | ngspice decks, each printing its figures as `name = value` |
+| `tools/` | measurement scripts: coherent-FFT gain and HR (`hr.py`), settling (`settle.py`), the channel bench's figures (`channel_post.py`) |
+| `tests/` | pytest tests of the tools, their generated cases in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
+
+The measurement tools use numpy and pytest. The specification names scipy too, but nothing here needs it, so it is not installed.
