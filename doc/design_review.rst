@@ -35,7 +35,8 @@ shortest simulation that could show them.
      - 0.6 us runs at 120 MHz, one 2.5 us run at 40 MHz for start-up, one
        fundamental run shared by model_agree, faults on short benches.
      - .ci/run prints its wall time; the README gives the CPU time of one
-       120 MHz channel run
+       120 MHz channel run, about 10 CPU-minutes, which misses the 2-minute
+       budget and is on the pending list
      - yes
    * - R3
      - hr3_cal can pass with no mismatch drawn, because a block run through
@@ -64,7 +65,8 @@ shortest simulation that could show them.
      - model_err and hr3_seed at risk
      - Units of high output impedance, C_x sized so the term stays under 2%,
        and the model carries the term.
-     - gm_paths prints the unit impedance at 2 fLO + IF; model_err at 40 MHz
+     - gm_paths prints the unit impedance at 2 fLO + IF; the channel's
+       nominal HR3 at 40 and 120 MHz; model_err at 40 MHz
      - bench yes, model no
    * - R6
      - The 45 deg quad's larger switches load lo1 and lo5 by 1.4 times, 10 to
