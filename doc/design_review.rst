@@ -63,8 +63,9 @@ shortest simulation that could show them.
        unit's output resistance and fold to the IF (43 dBc at 40 MHz with
        6 kohm units and 40 pF).
      - model_err and hr3_seed at risk
-     - Units of high output impedance, C_x sized so the term stays under 2%,
-       and the model carries the term.
+     - C_x of 40 pF across vxp and vxn plus 10 pF a side to ground, with
+       24 ohm between C_x and the op-amp's summing node to keep the loop
+       stable. The model must carry the term.
      - gm_paths prints the unit impedance at 2 fLO + IF; the channel's
        nominal HR3 at 40 and 120 MHz; model_err at 40 MHz
      - bench yes, model no
