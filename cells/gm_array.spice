@@ -4,22 +4,26 @@
 * The nfet current is set by the vbn mirror on the shared gate node gnp/gnn.
 * The pfet gate is AC-coupled to the RF and held at its drain's DC through
 * rfb, so there is no header and the supply only has to hold Vgs(n) plus a
-* saturated nfet drain. Every per-path impedance (cp, rfb, cout and the
+* saturated nfet drain. Every per-path impedance (cp, rfb, clead, cout and the
 * devices' own capacitance) is per unit, so the three paths scale exactly.
-.subckt gm_unit rfp rfn gnp gnn gpp gpn intp intn outp outn vdd vss
+* fbp/fbn is the feedback network's side of the pfet gate node and gpp/gpn
+* the gates themselves. The array joins them, and a loop bench opens them.
+.subckt gm_unit rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss
 
 * p half
 xnp intp gnp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the 8/0.5 bias diode, 40 uA; L=0.5 for output resistance and matching
 xpp intp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so Vsg leaves the nfet 0.3 V of drain at ss -40 C
-xcpp rfp gpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ten times the pfet gate
-xrfp intp gpp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, well above the unit's own output resistance
+xcpp rfp fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ten times the pfet gate
+xrfp intp fbp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, well above the unit's own output resistance
+xclp intp fbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF lead, puts a zero near 3 MHz in the self-bias loop
 xcop intp outp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF output coupling, 2 kohm at 40 MHz
 
 * n half
 xnn intn gnn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpn intn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcpn rfn gpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrfn intn gpn vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcpn rfn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrfn intn fbn vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcln intn fbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcon intn outn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends gm_unit
 
@@ -35,8 +39,9 @@ xnn dn gnn vss vss sky130_fd_pr__nfet_01v8 w={wnmos} l={lnmos} ad={wnmos*0.29} a
 xpn dn gpn vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
 
 * steering switches
-* The output node sits at 0.4 to 1.2 V over corners, so a plain nfet with its
-* gate at vdd has at least 0.8 V of overdrive.
+* The output node sits at 0.41 V at ss and 0.9 V at ff, where a plain nfet
+* keeps only about 0.2 V of overdrive. Its few kohm are in series with a
+* current source, so they cost no gain.
 xs1 dp sel intp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 xs2 dp selb intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 xs3 dn sel intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
@@ -92,28 +97,28 @@ xrgp vbn gnp vss sky130_fd_pr__res_high_po w=1 l=10.1
 xrgn vbn gnn vss sky130_fd_pr__res_high_po w=1 l=10.1
 
 * path A, 0 deg, 5 units
-xa1 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa2 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa3 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa4 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa5 rfp rfn gnp gnn gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa1 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa2 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa3 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa4 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
+xa5 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
 xta gnp gnn gpap gpan inap inan c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 vdd vss gm_bank
 
 * path B, 45 deg, 7 units
-xb1 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb2 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb3 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb4 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb5 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb6 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb7 rfp rfn gnp gnn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb1 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb2 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb3 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb4 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb5 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb6 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
+xb7 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
 xtb gnp gnn gpbp gpbn inbp inbn vdd vss gm_bank_fixed
 
 * path C, 90 deg, 5 units
-xc1 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc2 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc3 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc4 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc5 rfp rfn gnp gnn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc1 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc2 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc3 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc4 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
+xc5 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
 xtc gnp gnn gpcp gpcn incp incn c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vdd vss gm_bank
 .ends gm_array

@@ -59,7 +59,7 @@ xcfp ifp sump sky130_fd_pr__cap_mim_m3_1 w=65.2 l=65.2 $ 8.55 pF, R_F C_F at 18.
 xcfn ifn sumn sky130_fd_pr__cap_mim_m3_1 w=65.2 l=65.2
 
 * R_s
-xrsp vxp sump vss sky130_fd_pr__res_high_po w=20 l=0.2 $ 24 ohm, R_s C_x pole near 130 MHz
+xrsp vxp sump vss sky130_fd_pr__res_high_po w=20 l=0.2 $ 24 ohm, R_s C_x pole near 72 MHz with the 90 pF of differential C_x a side
 xrsn vxn sumn vss sky130_fd_pr__res_high_po w=20 l=0.2
 
 * C_x
