@@ -63,13 +63,15 @@ echo "phase_err_deg = $&phase_err_deg"
 echo "gm_unit_ms = $&gm_unit_ms"
 echo "gm_unit_h3_ms = $&gm_unit_h3_ms"
 
-* unit output impedance at 2 fLO + IF, seen from the mixer
+* unit output impedance and resistance at 2 fLO + IF, seen from the mixer
 let fz = frequency[0] * 2 + 5e6
 alter @vrfp[acmag] = 0
 alter @vrfn[acmag] = 0
 alter @vap[acmag] = 1
 ac lin 1 $&fz $&fz
 let z_unit_kohm = 5 / mag(i(vap)) / 1000
+let r_unit_kohm = 5 / real(-i(vap)) / 1000
 echo "z_unit_kohm = $&z_unit_kohm"
+echo "r_unit_kohm = $&r_unit_kohm"
 .endc
 .end

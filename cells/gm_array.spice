@@ -4,8 +4,11 @@
 * The nfet current is set by the vbn mirror on the shared gate node gnp/gnn.
 * The pfet gate is AC-coupled to the RF and held at its drain's DC through
 * rfb, so there is no header and the supply only has to hold Vgs(n) plus a
-* saturated nfet drain. Every per-path impedance (cp, rfb, clead, cout and the
-* devices' own capacitance) is per unit, so the three paths scale exactly.
+* saturated nfet drain. Every per-path impedance (cp, rfb, the lead, cout and
+* the devices' own capacitance) is per unit, so the three paths scale exactly.
+* The self-bias loop has a gain near 45 with its drain and gate poles both
+* near 1 MHz, so the lead across the drain side of rfb adds the zero that
+* gives it phase margin.
 * fbp/fbn is the feedback network's side of the pfet gate node and gpp/gpn
 * the gates themselves. The array joins them, and a loop bench opens them.
 .subckt gm_unit rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss
@@ -14,16 +17,18 @@
 xnp intp gnp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the 8/0.5 bias diode, 40 uA; L=0.5 for output resistance and matching
 xpp intp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so Vsg leaves the nfet 0.3 V of drain at ss -40 C
 xcpp rfp fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ten times the pfet gate
-xrfp intp fbp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, well above the unit's own output resistance
-xclp intp fbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF lead, puts a zero near 3 MHz in the self-bias loop
+xrfp1 intp mp vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 200 kohm in all, well above the unit's own output resistance
+xrfp2 mp fbp vss sky130_fd_pr__res_high_po w=0.35 l=49.5 $ 50 kohm keeps the lead off the RF path
+xclp intp mp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF lead across the 150 kohm, a zero near 3.5 MHz in the self-bias loop
 xcop intp outp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF output coupling, 2 kohm at 40 MHz
 
 * n half
 xnn intn gnn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpn intn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcpn rfn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrfn intn fbn vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcln intn fbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xrfn1 intn mn vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrfn2 mn fbn vss sky130_fd_pr__res_high_po w=0.35 l=49.5
+xcln intn mn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcon intn outn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends gm_unit
 

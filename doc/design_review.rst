@@ -5,7 +5,14 @@ The plan was reviewed before any design work, from the requirements and the
 plan alone, by working concrete cases through it. Each finding below was fixed
 in the plan or in the circuit, and each names the test or run that covers it.
 A second reading of the plan added R9 and R10, which were checked by the
-shortest simulation that could show them.
+shortest simulation that could show them. The changes that the first-cut
+circuits made to the plan (no header in the unit, the common mode at vdd/7,
+C_x across the pair with R_s, the two-rail divider) were reviewed in turn
+from the requirements and the circuits, which added R11. That pass also
+found wrong figures in comments and notes, which are corrected, and it
+checked the trim reach against the expected mismatch, the codes needed by
+model_agree, the ADC load's common mode and the divider at 320 MHz at ff,
+which hold.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +120,13 @@ shortest simulation that could show them.
        search, and the user waits for done low before raising cal_en again.
      - cal_bench case with two searches and no reset between them
      - no
+   * - R11
+     - Each unit's pfet self-bias loop has a gain of about 45 with its drain
+       pole (2 pF output capacitor) and its gate pole (200 kohm) both near
+       1 MHz. A Tian probe at ss gives 29 deg of phase margin, and no bench
+       looked at the loop.
+     - feedback loop not shown stable
+     - A 0.25 pF lead capacitor across each 200 kohm, 86 to 93 deg.
+     - gm_loop prints the loop's phase margin at each corner, row gm_bias_pm
+       of at least 45 deg; the planted fault gm_lead_cap must fail it
+     - yes

@@ -6,13 +6,15 @@ These notes record why the first-cut circuits look the way they do, and every de
 
 The unit is a pseudo-differential pair of inverters without a current header. The nfet (16/0.5) takes its gate bias from vbn, the gate of the 8/0.5 bias diode, through 3.6 kohm on a gate node shared by every unit of the same polarity, so each nfet carries twice the 20 uA reference. The RF reaches that node through 10 pF. Each pfet (32/0.5) gets the RF through its own 1 pF and its drain's DC level through 200 kohm, so the pfet settles to whatever Vsg carries the nfet's current. The stack therefore needs only Vgs(n) plus a saturated nfet drain from the supply.
 
+That self-bias is a feedback loop with a gain of about 45, and its two poles (the drain with its 2 pF output capacitor, and the gate node with 200 kohm) both sit near 1 MHz. A 0.25 pF lead capacitor across the 200 kohm puts a zero near 3 MHz, which gives 86 to 93 deg of phase margin (gm_loop bench at tt, ss and ff). The lead lets some of the drain's RF swing back onto the pfet gate, which costs about half a point of trim reach and nothing in path matching, because every path carries the same per-unit lead.
+
 Every impedance that sets a path's gain or phase is part of the unit: the pfet coupling capacitor, the 200 kohm feedback resistor, the 2 pF output coupling capacitor, and the devices' own capacitance. Path A has five units, path B seven and path C five, so the three paths scale exactly. The 45 deg path carries a 7/5 copy of the trim bank, wired at code 32, which gives it the same share of slice current, gate load and switch junctions as the trimmed paths.
 
 Trim slices are scaled units without passives, steered by plain nfets to either polarity. Slice k carries 2^k/80 of a unit, which is 0.25% x 2^k of a 5-unit path, and the code is offset binary. W/L scales with weight, and only the two smallest slices use a longer channel, because the width cannot go below 0.42 um.
 
 ## Virtual ground and its common mode
 
-The mixer switches need overdrive at ss, 1.62 V, -40 C, where nfet_01v8's threshold is near 0.72 V. The op-amp's PMOS input pair needs the opposite, because pfet_01v8's threshold is near 1.1 V there. A common mode of 0.35 VDD leaves the tail source of a PMOS pair above the supply. The common mode is therefore vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff, tia_loop runs), which leaves the switches about 0.65 V of overdrive at ss.
+The mixer switches need overdrive at ss, 1.62 V, -40 C, where nfet_01v8's threshold is near 0.72 V. The op-amp's PMOS input pair needs the opposite, because pfet_01v8's threshold is near 1.1 V there. A common mode of 0.35 VDD leaves the tail source of a PMOS pair above the supply. The common mode is therefore vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff, tia_loop runs), which leaves the on switches 0.54 V of overdrive at ss (the operating-point table below).
 
 The mixer's 2 fLO products are large at vx, because the three paths add for them as they do for the fundamental. They fold back to the IF through every unit's output admittance, and for the H3 tone this term does not cancel. With 20 pF from each virtual ground to ground, the first channel run gave 36.0 dBc at tt, 120 MHz (channel bench, run of the first integration). Now 40 pF sits between vxp and vxn, where it counts twice against differential products, and 10 pF sits from each side to ground for the common mode. A 24 ohm resistor R_s between C_x and the op-amp's summing node keeps C_x out of the loop's feedback factor. The same run then gave 56.7 dBc.
 
@@ -52,13 +54,14 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 | A PMOS-input op-amp cannot work with its input at 0.35 VDD at ss | pfet_01v8 needs about 1.1 V of Vsg at -40 C, which puts the tail node above 1.62 V | Virtual-ground and output common mode at vdd/7, pair at L = 0.2 for a lower threshold |
 | HR3 36.0 dBc at tt, 120 MHz, against 38 | 2 fLO products on the shared virtual ground, folded back through the units' output admittance | 40 pF of C_x across the pair, 10 pF to ground a side, and R_s of 24 ohm |
 | DM phase margin fell to 50 deg at ff with the larger C_x | The feedback factor then dropped below the op-amp's crossover and the loop crossed at the R_F C_F zero | R_s keeps C_x out of the feedback factor, giving 63 to 78 deg |
-| An R_s of 105 ohm took the closed-loop IF corner down to 9 to 15 MHz | R_s C_x made a pole inside the IF band | R_s of 24 ohm, which puts that pole near 130 MHz |
+| An R_s of 105 ohm took the closed-loop IF corner down to 9 to 15 MHz | R_s C_x made a pole inside the IF band | R_s of 24 ohm, which puts that pole near 72 MHz with the 90 pF of differential C_x a side |
 | Conversion gain 16.0 dB at tt against an 18 dB target | Units give 1.0 mS each with their coupling losses, below the 1.17 mS first estimate | R_F from 750 ohm to 1 kohm, C_F from 11.4 to 8.55 pF to hold the pole |
 | The op-amp outputs latched at 1.7 V | CM sinks at the outputs could not overcome the pfet sources, so an all-off state existed | vcmfb drives the first-stage loads instead |
 | A second latched state at ss with the outputs at 0.84 V | With both pairs off, the CMFB's residual current through the 1:10 mirror balanced the pull-ups | Bleeder pfets from the tail to the first-stage outputs steer the tail current once the pair turns off |
 | Tail headroom of 66 mV at ss | Target CM of vdd/6 with a 60/0.2 pair | Target vdd/7 and an 80/0.2 pair, 126 mV |
-| CM loop crossing above the DM loop | The CMFB sensed half the output CM | It senses a third, which also lowers the CMFB pair's inputs |
+| CM loop crossing well above the DM loop with the first feedback network | The CMFB sensed half the output CM | It senses a third, which also lowers the CMFB pair's inputs. With the later C_x the DM loop crosses at 22 MHz and the CM loop at 38 MHz, each with its own margin |
 | A held-high TSPC output dipped to 0.85 V at ff on the clock edge | The rising clock opened the output stack while y was still precharged | Middle-stage nfets 1.5 to 3 um, output stack 2 to 1 um, dip 0.28 to 0.36 V |
 | 220 of 256 random starts of the two divider rails locked into wrong cycles | Mirror-image gates fed the two first stages | The b rail's first stage takes the inverse of the a rail's input, so a mismatch clears within 4 clocks |
 | LO rising edge 79 ps at ss against 80 | 16/4 um final driver | 20/5 um with earlier stages scaled, 69 ps |
+| The unit's pfet self-bias loop had 29 to 33 deg of phase margin | Its drain and gate poles both sat near 1 MHz under a loop gain of 45 | A 0.25 pF lead capacitor across the 200 kohm, 86 to 93 deg (gm_loop) |
 | The first channel run took 10 CPU-minutes for 0.6 us | A 20 ps step limit on top of the clock edges | The step limit is gone, and the H3 run lasts 0.6 us at either fLO |
