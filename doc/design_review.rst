@@ -126,7 +126,8 @@ which hold.
        1 MHz. A Tian probe at ss gives 29 deg of phase margin, and no bench
        looked at the loop.
      - feedback loop not shown stable
-     - A 0.25 pF lead capacitor across each 200 kohm, 86 to 93 deg.
+     - Each 200 kohm split into 150 and 50 kohm with 0.3 pF across the
+       drain-side part, a zero near 3.5 MHz, 65 to 67 deg.
      - gm_loop prints the loop's phase margin at each corner, row gm_bias_pm
        of at least 45 deg; the planted fault gm_lead_cap must fail it
      - yes

@@ -25,16 +25,17 @@ Schematic simulations in ngspice with the kit's models, from `signoff run signof
 
 | Row | Limit | Worst | Range over corners | Where worst |
 |---|---|---|---|---|
-| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 56.7 dBc | 56.7 | tt |
-| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 55.2 dBc | 55.2 to 58.1 | ss |
-| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 20.7 dB | 16.95 to 20.67 | ss, 40 MHz |
-| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.35 mA | 4.35 | tt |
-| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.24 us | 0.18 to 0.24 | ff |
-| Op-amp differential loop phase margin | at least 55 deg | 63.0 deg | 63.0 to 77.9 | ff |
-| CMFB loop phase margin | at least 45 deg | 59.2 deg | 59.2 to 62.5 | ff |
+| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 57.7 dBc | 57.7 | tt |
+| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 57.7 dBc | 57.7 to 59.7 | tt |
+| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 20.3 dB | 16.5 to 20.3 | ss, 40 MHz |
+| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.34 mA | 4.34 | tt |
+| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.27 us | 0.14 to 0.27 | ff |
+| Op-amp differential loop phase margin | at least 55 deg | 66.1 deg | 66.1 to 80.7 | ff |
+| CMFB loop phase margin | at least 45 deg | 60.2 deg | 60.2 to 63.0 | ff |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 |
+| Transconductor self-bias loop phase margin (the project's own row) | at least 45 deg | 65.3 deg | 65.3 to 66.6 | ff |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). HR3 at 40 MHz reads 55.5 to 58.1 dBc, which no row judges. The remaining rows of the specification (calibrated HR3, the model, the logic) are not measured yet, and the run lists them as open.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). HR3 at 40 MHz reads 54.3 to 56.6 dBc, which no row judges. The remaining rows of the specification (calibrated HR3, the model, the logic) are not measured yet, and the run lists them as open.
 
 One 120 MHz channel run is two transients of 0.6 us and took about 10 CPU-minutes at tt (5.2 for the fundamental, 4.6 for the H3 tone, seven simulations sharing eight cores). That is five times the 2 CPU-minutes budgeted in the plan. The whole sign-off run took 13 minutes on eight cores.
 

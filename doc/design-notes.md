@@ -6,7 +6,7 @@ These notes record why the first-cut circuits look the way they do, and every de
 
 The unit is a pseudo-differential pair of inverters without a current header. The nfet (16/0.5) takes its gate bias from vbn, the gate of the 8/0.5 bias diode, through 3.6 kohm on a gate node shared by every unit of the same polarity, so each nfet carries twice the 20 uA reference. The RF reaches that node through 10 pF. Each pfet (32/0.5) gets the RF through its own 1 pF and its drain's DC level through 200 kohm, so the pfet settles to whatever Vsg carries the nfet's current. The stack therefore needs only Vgs(n) plus a saturated nfet drain from the supply.
 
-That self-bias is a feedback loop with a gain of about 45, and its two poles (the drain with its 2 pF output capacitor, and the gate node with 200 kohm) both sit near 1 MHz. A 0.25 pF lead capacitor across the 200 kohm puts a zero near 3 MHz, which gives 86 to 93 deg of phase margin (gm_loop bench at tt, ss and ff). The lead lets some of the drain's RF swing back onto the pfet gate, which costs about half a point of trim reach and nothing in path matching, because every path carries the same per-unit lead.
+That self-bias is a feedback loop with a gain of about 45, and its two poles (the drain with its 2 pF output capacitor, and the gate node with 200 kohm) both sit near 1 MHz. The 200 kohm is therefore split into 150 kohm on the drain side and 50 kohm on the gate side, with 0.3 pF across the 150 kohm. That puts a zero near 3.5 MHz in the loop and gives 65 to 67 deg of phase margin (gm_loop bench at tt, ss and ff). At RF the 50 kohm keeps the lead capacitor off the drain, which still shows 25 to 27 kohm of output resistance at 2 fLO + IF (gm_paths).
 
 Every impedance that sets a path's gain or phase is part of the unit: the pfet coupling capacitor, the 200 kohm feedback resistor, the 2 pF output coupling capacitor, and the devices' own capacitance. Path A has five units, path B seven and path C five, so the three paths scale exactly. The 45 deg path carries a 7/5 copy of the trim bank, wired at code 32, which gives it the same share of slice current, gate load and switch junctions as the trimmed paths.
 
@@ -16,7 +16,7 @@ Trim slices are scaled units without passives, steered by plain nfets to either 
 
 The mixer switches need overdrive at ss, 1.62 V, -40 C, where nfet_01v8's threshold is near 0.72 V. The op-amp's PMOS input pair needs the opposite, because pfet_01v8's threshold is near 1.1 V there. A common mode of 0.35 VDD leaves the tail source of a PMOS pair above the supply. The common mode is therefore vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff, tia_loop runs), which leaves the on switches 0.54 V of overdrive at ss (the operating-point table below).
 
-The mixer's 2 fLO products are large at vx, because the three paths add for them as they do for the fundamental. They fold back to the IF through every unit's output admittance, and for the H3 tone this term does not cancel. With 20 pF from each virtual ground to ground, the first channel run gave 36.0 dBc at tt, 120 MHz (channel bench, run of the first integration). Now 40 pF sits between vxp and vxn, where it counts twice against differential products, and 10 pF sits from each side to ground for the common mode. A 24 ohm resistor R_s between C_x and the op-amp's summing node keeps C_x out of the loop's feedback factor. The same run then gave 56.7 dBc.
+The mixer's 2 fLO products are large at vx, because the three paths add for them as they do for the fundamental. They fold back to the IF through every unit's output admittance, and for the H3 tone this term does not cancel. With 20 pF from each virtual ground to ground, the first channel run gave 36.0 dBc at tt, 120 MHz (channel bench, run of the first integration). Now 40 pF sits between vxp and vxn, where it counts twice against differential products, and 10 pF sits from each side to ground for the common mode. A 24 ohm resistor R_s between C_x and the op-amp's summing node keeps C_x out of the loop's feedback factor. The same run then gave 56.7 dBc, and with the final transconductor unit the sign-off run gives 57.7 to 59.7 dBc at 120 MHz and 54.3 to 56.6 dBc at 40 MHz over the three corners.
 
 ## Operating point at ss, 1.62 V, -40 C
 
@@ -63,5 +63,6 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 | A held-high TSPC output dipped to 0.85 V at ff on the clock edge | The rising clock opened the output stack while y was still precharged | Middle-stage nfets 1.5 to 3 um, output stack 2 to 1 um, dip 0.28 to 0.36 V |
 | 220 of 256 random starts of the two divider rails locked into wrong cycles | Mirror-image gates fed the two first stages | The b rail's first stage takes the inverse of the a rail's input, so a mismatch clears within 4 clocks |
 | LO rising edge 79 ps at ss against 80 | 16/4 um final driver | 20/5 um with earlier stages scaled, 69 ps |
-| The unit's pfet self-bias loop had 29 to 33 deg of phase margin | Its drain and gate poles both sat near 1 MHz under a loop gain of 45 | A 0.25 pF lead capacitor across the 200 kohm, 86 to 93 deg (gm_loop) |
+| The unit's pfet self-bias loop had 29 to 33 deg of phase margin | Its drain and gate poles both sat near 1 MHz under a loop gain of 45 | A lead capacitor in the feedback resistor, see below |
+| A 0.25 pF lead across the whole 200 kohm cost 3 dB of gain and took nominal HR3 from 56.7 to 46.2 dBc at tt, 120 MHz | At RF the drain saw the lead in series with the gate node, about 0.2 pF to ground a unit, which took the unit's output impedance at 2 fLO + IF from 17 to 2.3 kohm | The resistor is split 150 + 50 kohm and 0.3 pF sits across the drain-side part only, 65 to 67 deg with the RF path nearly unchanged |
 | The first channel run took 10 CPU-minutes for 0.6 us | A 20 ps step limit on top of the clock edges | The step limit is gone, and the H3 run lasts 0.6 us at either fLO |
