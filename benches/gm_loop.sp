@@ -1,10 +1,10 @@
 * DRUHM transconductor unit self-bias loop gain, path A, p half
 .include cells/gm_array.spice
 
-* Path A is built here from the array's own gm_unit and gm_bank, because the
-* loop has to be opened between the units' feedback node and their pfet
-* gates, which the array joins inside. Paths B and C are left out, and their
-* mixer inputs only see the switches, so vx keeps the TIA's low impedance.
+* Path A and the gate bias are the array's own subcircuits, because the loop
+* has to be opened between the units' feedback node and their pfet gates,
+* which the array joins. Paths B and C are left out, and their mixer inputs
+* only see the switches, so vx keeps the TIA's low impedance.
 
 vsup vdd 0 {vdd}
 iref vdd ibias dc 20u
@@ -14,19 +14,9 @@ vrf rfs 0 0
 rrfp rfp rfs 50
 rrfn rfn rfs 50
 
-* shared nfet gate bias, as in gm_array
-xcgp rfp gnp sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xcgn rfn gnn sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xrgp vbn gnp 0 sky130_fd_pr__res_high_po w=1 l=10.1
-xrgn vbn gnn 0 sky130_fd_pr__res_high_po w=1 l=10.1
-
-* path A at code 32, gates of the p half opened
-xa1 rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n vdd 0 gm_unit
-xa2 rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n vdd 0 gm_unit
-xa3 rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n vdd 0 gm_unit
-xa4 rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n vdd 0 gm_unit
-xa5 rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n vdd 0 gm_unit
-xta gnp gnn gpp gpn inp inn 0 0 0 0 0 vdd vdd 0 gm_bank
+* shared nfet gate bias and path A at code 32, gates of the p half opened
+xbias rfp rfn gnp gnn vbn 0 gm_gate_bias
+xpa rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n 0 0 0 0 0 vdd vdd 0 gm_path_trim
 
 * Tian probe between the feedback node and the gates
 vpr gpp fbp dc 0 ac 0

@@ -2,10 +2,10 @@
 
 vdd vdd 0 {vdd}
 
-* bias, as the mirror diode in cmfb_bias
-ibias vdd vbn 20u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cbias vbn 0 2p
+* bias block, its CM sense held at the IF common mode
+ibias vdd ibias 20u
+vifcm ifcm 0 {vdd/7}
+xbias ifcm ifcm vcmfb ibias vbn vbias vdd 0 cmfb_bias
 
 * RF through the 100 ohm source
 vrfp rfe_p 0 dc 0 ac 0.5

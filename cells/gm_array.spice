@@ -90,40 +90,51 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends gm_inv
 
-.subckt gm_array rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n
-+ c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vbn vdd vss
-
 * shared nfet gate bias
 * 10 pF against about 1.2 pF of nfet gates, and 3.6 kohm to vbn: a 4 MHz
 * corner, which settles in 0.2 us and costs 1.4% of the 50 ohm source.
+.subckt gm_gate_bias rfp rfn gnp gnn vbn vss
 xcgp rfp gnp sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcgn rfn gnn sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xrgp vbn gnp vss sky130_fd_pr__res_high_po w=1 l=10.1
 xrgn vbn gnn vss sky130_fd_pr__res_high_po w=1 l=10.1
+.ends gm_gate_bias
 
-* path A, 0 deg, 5 units
-xa1 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa2 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa3 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa4 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xa5 rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n vdd vss gm_unit
-xta gnp gnn gpap gpan inap inan c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 vdd vss gm_bank
+* A trimmed path, 5 units and the bank
+.subckt gm_path_trim rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn
++ b0 b1 b2 b3 b4 b5 vdd vss
+xu1 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu2 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu3 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu4 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu5 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xbank gnp gnn gpp gpn intp intn b0 b1 b2 b3 b4 b5 vdd vss gm_bank
+.ends gm_path_trim
 
-* path B, 45 deg, 7 units
-xb1 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb2 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb3 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb4 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb5 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb6 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xb7 rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_unit
-xtb gnp gnn gpbp gpbn inbp inbn vdd vss gm_bank_fixed
+* The 45 deg path, 7 units and the fixed bank
+.subckt gm_path_fixed rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss
+xu1 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu2 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu3 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu4 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu5 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu6 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xu7 rfp rfn gnp gnn fbp fbn gpp gpn intp intn outp outn vdd vss gm_unit
+xbank gnp gnn gpp gpn intp intn vdd vss gm_bank_fixed
+.ends gm_path_fixed
 
-* path C, 90 deg, 5 units
-xc1 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc2 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc3 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc4 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xc5 rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n vdd vss gm_unit
-xtc gnp gnn gpcp gpcn incp incn c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vdd vss gm_bank
+.subckt gm_array rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n
++ c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vbn vdd vss
+xbias rfp rfn gnp gnn vbn vss gm_gate_bias
+
+* path A, 0 deg
+xpa rfp rfn gnp gnn gpap gpan gpap gpan inap inan ia_p ia_n
++ c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 vdd vss gm_path_trim
+
+* path B, 45 deg
+xpb rfp rfn gnp gnn gpbp gpbn gpbp gpbn inbp inbn ib_p ib_n vdd vss gm_path_fixed
+
+* path C, 90 deg
+xpc rfp rfn gnp gnn gpcp gpcn gpcp gpcn incp incn ic_p ic_n
++ c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vdd vss gm_path_trim
 .ends gm_array
