@@ -1,4 +1,5 @@
 * DRUHM whole I channel at {flo}: conversion gain, HR3, supply current, start-up
+.include cells/druhm_gm_array.spice
 .include cells/druhm_i.spice
 
 .param fif = 5e6

@@ -19,10 +19,10 @@ rclk clkin clk8 50
 * copy of the state for the check below
 vstate start 0 {state}
 
-xdiv clk8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 lo_div8
+xdiv clk8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 druhm_lo_div8
 
 * mixer load with its signal nodes held at 0.3 V
-xmix ia ia ia ia ia ia lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ia ia 0 mixer
+xmix ia ia ia ia ia ia lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ia ia 0 druhm_mixer
 rcm ia vcm 1
 c0 lo0 0 20f
 c1 lo1 0 20f

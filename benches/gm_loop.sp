@@ -1,10 +1,9 @@
 * DRUHM transconductor unit self-bias loop gain, path A, p half
-.include cells/gm_array.spice
+.include cells/druhm_gm_array.spice
 
-* Path A and the gate bias are the array's own subcircuits, because the loop
-* has to be opened between the units' feedback node and their pfet gates,
-* which the array joins. Paths B and C are left out, and their mixer inputs
-* only see the switches, so vx keeps the TIA's low impedance.
+* The core and the array's passives are instanced apart, because the loop
+* has to be opened between path A's feedback node and its pfet gates, which
+* the array joins. Paths B and C stay closed.
 
 vsup vdd 0 {vdd}
 iref vdd ibias dc 20u
@@ -14,18 +13,20 @@ vrf rfs 0 0
 rrfp rfp rfs 50
 rrfn rfn rfs 50
 
-* shared nfet gate bias and path A at code 32, gates of the p half opened
-xbias rfp rfn gnp gnn vbn 0 gm_gate_bias
-xpa rfp rfn gnp gnn fbp gpn gpp gpn inp inn ia_p ia_n 0 0 0 0 0 vdd vdd 0 gm_path_trim
+* the array at code 32, path A's p half opened
+xcore gnp gnn gpp gpan gpbp gpbn gpcp gpcn inap inan inbp inbn incp incn
++ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 druhm_gm_core
+xrc rfp rfn gnp gnn fbp gpan gpbp gpbn gpcp gpcn inap inan inbp inbn incp incn
++ ia_p ia_n ib_p ib_n ic_p ic_n vbn 0 druhm_gm_passives
 
 * Tian probe between the feedback node and the gates
 vpr gpp fbp dc 0 ac 0
 ipr 0 gpp dc 0 ac 0
 
 * channel back end with the LO frozen, lo0 to lo3 high
-xmix ia_p ia_n nb nb nc nc vdd vdd vdd vdd 0 0 0 0 vxp vxn 0 mixer
-xtia vxp vxn ifp ifn vcmfb vbias vdd 0 tia
-xbias ifp ifn vcmfb ibias vbn vbias vdd 0 cmfb_bias
+xmix ia_p ia_n ib_p ib_n ic_p ic_n vdd vdd vdd vdd 0 0 0 0 vxp vxn 0 druhm_mixer
+xtia vxp vxn ifp ifn vcmfb vbias vdd 0 druhm_tia
+xbias ifp ifn vcmfb ibias vbn vbias vdd 0 druhm_cmfb_bias
 cadcp ifp 0 2p
 cadcn ifn 0 2p
 radcp ifp 0 20k

@@ -1,11 +1,12 @@
 * DRUHM gm_array path gains, phases and unit output impedance
+.include cells/druhm_gm_array.spice
 
 vdd vdd 0 {vdd}
 
 * bias block, its CM sense held at the IF common mode
 ibias vdd ibias 20u
 vifcm ifcm 0 {vdd/7}
-xbias ifcm ifcm vcmfb ibias vbn vbias vdd 0 cmfb_bias
+xbias ifcm ifcm vcmfb ibias vbn vbias vdd 0 druhm_cmfb_bias
 
 * RF through the 100 ohm source
 vrfp rfe_p 0 dc 0 ac 0.5
@@ -17,7 +18,7 @@ rsn rfe_n rfn 50
 vc05 c05 0 {vdd}
 vc95 c95 0 {vdd}
 
-xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n 0 0 0 0 0 c05 0 0 0 0 0 c95 vbn vdd 0 gm_array
+xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n 0 0 0 0 0 c05 0 0 0 0 0 c95 vbn vdd 0 druhm_gm_array
 
 * Each output is terminated at the virtual-ground DC level. The mixer
 * switch and the TIA input add about 100 ohm, small against the path's

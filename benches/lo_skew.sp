@@ -10,10 +10,10 @@ vcm vcm 0 0.3
 vclk clkin 0 pulse(0 {vdd} {tclk} 50p 50p {tclk/2-50p} {tclk})
 rclk clkin clk8 50
 
-xdiv clk8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 lo_div8
+xdiv clk8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 druhm_lo_div8
 
 * mixer load with its signal nodes held at 0.3 V
-xmix ia ia ia ia ia ia lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ia ia 0 mixer
+xmix ia ia ia ia ia ia lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ia ia 0 druhm_mixer
 rcm ia vcm 1
 c0 lo0 0 20f
 c1 lo1 0 20f

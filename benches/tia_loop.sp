@@ -1,4 +1,5 @@
 * DRUHM TIA loop gain, closed-loop transimpedance, common mode and supply current
+.include cells/druhm_gm_array.spice
 
 * Two copies of the channel's back end. The first is the tia cell as used
 * in the channel. The second splits it into tia_amp and tia_network, the
@@ -15,10 +16,10 @@ iref vddc ibias dc 20u
 * closed loop, tia as a whole
 rrfp rfp rfs 50
 rrfn rfn rfs 50
-xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n 0 0 0 0 0 vdd 0 0 0 0 0 vdd vbn vdd 0 gm_array
-xmix ia_p ia_n ib_p ib_n ic_p ic_n vdd vdd vdd vdd 0 0 0 0 vxp vxn 0 mixer
-xtia vxp vxn ifp ifn vcmfb vbias vddt 0 tia
-xbias ifp ifn vcmfb ibias vbn vbias vddc 0 cmfb_bias
+xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n 0 0 0 0 0 vdd 0 0 0 0 0 vdd vbn vdd 0 druhm_gm_array
+xmix ia_p ia_n ib_p ib_n ic_p ic_n vdd vdd vdd vdd 0 0 0 0 vxp vxn 0 druhm_mixer
+xtia vxp vxn ifp ifn vcmfb vbias vddt 0 druhm_tia
+xbias ifp ifn vcmfb ibias vbn vbias vddc 0 druhm_cmfb_bias
 cadcp ifp 0 2p
 cadcn ifn 0 2p
 radcp ifp 0 20k
@@ -28,11 +29,11 @@ iin vxn vxp dc 0 ac 0
 * open loop, probes at the op-amp outputs
 rrfpb rfpb rfs 50
 rrfnb rfnb rfs 50
-xgmb rfpb rfnb iapb ianb ibpb ibnb icpb icnb 0 0 0 0 0 vdd 0 0 0 0 0 vdd vbnb vdd 0 gm_array
-xmixb iapb ianb ibpb ibnb icpb icnb vdd vdd vdd vdd 0 0 0 0 vxpb vxnb 0 mixer
-xampb sumpb sumnb opb onb vcmfbb vbiasb vdd 0 tia_amp
-xnetb vxpb vxnb sumpb sumnb ifpb ifnb 0 tia_network
-xbiasb ifpb ifnb vcmfbb ibiasb vbnb vbiasb vdd 0 cmfb_bias
+xgmb rfpb rfnb iapb ianb ibpb ibnb icpb icnb 0 0 0 0 0 vdd 0 0 0 0 0 vdd vbnb vdd 0 druhm_gm_array
+xmixb iapb ianb ibpb ibnb icpb icnb vdd vdd vdd vdd 0 0 0 0 vxpb vxnb 0 druhm_mixer
+xampb sumpb sumnb opb onb vcmfbb vbiasb vdd 0 druhm_tia_amp
+xnetb vxpb vxnb sumpb sumnb ifpb ifnb 0 druhm_tia_network
+xbiasb ifpb ifnb vcmfbb ibiasb vbnb vbiasb vdd 0 druhm_cmfb_bias
 irefb vdd ibiasb dc 20u
 cadcpb ifpb 0 2p
 cadcnb ifnb 0 2p

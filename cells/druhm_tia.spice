@@ -3,7 +3,7 @@
 * Fully differential two-stage Miller op-amp.
 * A rising inp lowers outp, so tia wires vxp to inp and ifp to outp.
 * vcmfb sets the first-stage loads and through them the output common mode.
-.subckt tia_amp inp inn outp outn vcmfb vbias vdd vss
+.subckt druhm_tia_amp inp inn outp outn vcmfb vbias vdd vss
 
 * input pair and tail
 xtail tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ 10x the 20/0.5 bias diode, 400 uA
@@ -35,7 +35,7 @@ xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF
 xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xrzp zp stp vss sky130_fd_pr__res_high_po w=1 l=0.5 $ nulling resistor, puts the zero in the left half plane
 xrzn zn stn vss sky130_fd_pr__res_high_po w=1 l=0.5
-.ends tia_amp
+.ends druhm_tia_amp
 
 * Feedback network and virtual-ground capacitors
 * The mixer's 2 fLO products must see a low impedance at vx, because they
@@ -43,7 +43,7 @@ xrzn zn stn vss sky130_fd_pr__res_high_po w=1 l=0.5
 * job, and mostly between vxp and vxn, where one pF counts twice against the
 * differential products. R_s keeps C_x out of the op-amp's feedback factor,
 * so the loop still crosses above the R_F C_F zero.
-.subckt tia_network vxp vxn sump sumn ifp ifn vss
+.subckt druhm_tia_network vxp vxn sump sumn ifp ifn vss
 
 * R_F, 3 x 3 kohm
 * The channel gain scales with R_F, so change the segment count to move it.
@@ -66,9 +66,9 @@ xrsn vxn sumn vss sky130_fd_pr__res_high_po w=20 l=0.2
 xcxd vxp vxn sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27 $ 40 pF across the pair, 80 pF a side for the differential products
 xcxp vxp vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, common-mode return
 xcxn vxn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-.ends tia_network
+.ends druhm_tia_network
 
-.subckt tia vxp vxn ifp ifn vcmfb vbias vdd vss
-xamp sump sumn ifp ifn vcmfb vbias vdd vss tia_amp
-xnet vxp vxn sump sumn ifp ifn vss tia_network
-.ends tia
+.subckt druhm_tia vxp vxn ifp ifn vcmfb vbias vdd vss
+xamp sump sumn ifp ifn vcmfb vbias vdd vss druhm_tia_amp
+xnet vxp vxn sump sumn ifp ifn vss druhm_tia_network
+.ends druhm_tia

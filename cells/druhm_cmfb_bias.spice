@@ -1,5 +1,5 @@
 * DRUHM bias and common-mode feedback for the transimpedance amplifier
-.subckt cmfb_bias ifp ifn vcmfb ibias vbn vbias vdd vss
+.subckt druhm_cmfb_bias ifp ifn vcmfb ibias vbn vbias vdd vss
 
 * bias reference
 * ibias and vbn are separate ports, so a short poly link joins them. Its
@@ -54,4 +54,4 @@ xcsense vcmfb cms ctail ctail sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 p
 xcref dref ref ctail ctail sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcmfb vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, 1/10 of each first-stage load
 xdref dref dref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the vcmfb diode
-.ends cmfb_bias
+.ends druhm_cmfb_bias

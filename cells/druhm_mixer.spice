@@ -1,5 +1,5 @@
 * DRUHM current-mode passive mixer, four NMOS quads
-.subckt mixer ia_p ia_n ib_p ib_n ic_p ic_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vxp vxn vss
+.subckt druhm_mixer ia_p ia_n ib_p ib_n ic_p ic_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vxp vxn vss
 
 * Switch width is 2 um a transconductor unit, so every path sees the same
 * switch resistance against its own current. L is minimum for the lowest
@@ -43,4 +43,4 @@ xd1 vxp lo3 vxp vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58
 xd2 vxn lo3 vxn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xd3 vxn lo7 vxn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xd4 vxp lo7 vxp vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-.ends mixer
+.ends druhm_mixer
