@@ -89,6 +89,9 @@ def markdown(results, started):
                 failures.append(f"{bench} at {corner}: {row['Row']} {row['Worst']} {row['Unit']} ({row['Status']})")
     out += ["", "## Printed figures", ""]
     for bench, corner, _, _, figures in results:
+        # one line a start state, which the row above already sums up
+        if bench == "div_start":
+            continue
         for line in figures:
             out.append(f"- {line}")
     out += ["", "## Failures", ""]
