@@ -1,4 +1,5 @@
 * DRUHM gm_array path gains, phases and unit output impedance
+.param flo=120e6
 .include cells/druhm_gm_array.spice
 
 vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ vcp ic_p vx 0
 vcn ic_n vx 0
 vvx vx 0 0.3
 
-.ac lin 3 {flo} {3*flo}
+.ac lin 5 {flo} {5*flo}
 .save i(vap) i(van) i(vbp) i(vbn2) i(vcp) i(vcn)
 
 .control
@@ -44,10 +45,10 @@ let gc = (i(vcp) - i(vcn))
 * per unit, against path A
 let rb = gb / ga * 5 / 7
 let rc = gc / ga
-let eb = abs(mag(rb) - 1) * 100
-let ec = abs(mag(rc) - 1) * 100
-let pb = abs(ph(rb)) * 180 / pi
-let pc = abs(ph(rc)) * 180 / pi
+let eb = abs(mag(rb[0,2]) - 1) * 100
+let ec = abs(mag(rc[0,2]) - 1) * 100
+let pb = abs(ph(rb[0,2])) * 180 / pi
+let pc = abs(ph(rc[0,2])) * 180 / pi
 let gain_err_pct = vecmax(eb)
 if vecmax(ec) > gain_err_pct
   let gain_err_pct = vecmax(ec)
@@ -56,11 +57,25 @@ let phase_err_deg = vecmax(pb)
 if vecmax(pc) > phase_err_deg
   let phase_err_deg = vecmax(pc)
 end
+echo "gain_err_pct = $&gain_err_pct"
+echo "phase_err_deg = $&phase_err_deg"
+
+* signed, at fLO, 3 fLO and 5 fLO, for the model and the mismatch rows
+foreach harmonic 1 3 5
+  let index = $harmonic - 1
+  let gain_b = (mag(rb[index]) - 1) * 100
+  let gain_c = (mag(rc[index]) - 1) * 100
+  let phase_b = ph(rb[index]) * 180 / pi
+  let phase_c = ph(rc[index]) * 180 / pi
+  echo "b_gain_h{$harmonic}_pct = $&gain_b"
+  echo "c_gain_h{$harmonic}_pct = $&gain_c"
+  echo "b_phase_h{$harmonic}_deg = $&phase_b"
+  echo "c_phase_h{$harmonic}_deg = $&phase_c"
+end
+
 let gm_unit = mag(ga) / 5 * 1000
 let gm_unit_ms = gm_unit[0]
 let gm_unit_h3_ms = gm_unit[2]
-echo "gain_err_pct = $&gain_err_pct"
-echo "phase_err_deg = $&phase_err_deg"
 echo "gm_unit_ms = $&gm_unit_ms"
 echo "gm_unit_h3_ms = $&gm_unit_h3_ms"
 

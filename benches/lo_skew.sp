@@ -33,7 +33,10 @@ c7 lo7 0 20f
 .ic v(xdiv.xfb1.y)={vdd} v(xdiv.xfb2.y)={vdd} v(xdiv.xfb3.y)={vdd} v(xdiv.xfb4.y)={vdd}
 
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vsup)
-.tran 1p {34*tclk} 0 2p
+
+* A 5 ps step limit moves every edge by under 0.4 ps against a 2 ps one
+* and halves the run, which matters for the 30 mismatch samples.
+.tran 1p {34*tclk} 0 5p
 
 * Two LO periods settle the start. Then lo k rises on clock edge 17 + k
 * and falls on edge 21 + k, and each crossing is looked for from half a
@@ -54,6 +57,25 @@ c7 lo7 0 20f
 .meas tran fall5 when v(lo5)={vdd/2} fall=1 td={settle+9*tclk}
 .meas tran fall6 when v(lo6)={vdd/2} fall=1 td={settle+10*tclk}
 .meas tran fall7 when v(lo7)={vdd/2} fall=1 td={settle+11*tclk}
+
+* each edge against the clock edge that launches it, for the model
+* The clock crosses mid-rail 25 ps after each period starts.
+.meas tran lo0_rise_ps param='1e12*(rise0-17*tclk-25p)'
+.meas tran lo1_rise_ps param='1e12*(rise1-18*tclk-25p)'
+.meas tran lo2_rise_ps param='1e12*(rise2-19*tclk-25p)'
+.meas tran lo3_rise_ps param='1e12*(rise3-20*tclk-25p)'
+.meas tran lo4_rise_ps param='1e12*(rise4-21*tclk-25p)'
+.meas tran lo5_rise_ps param='1e12*(rise5-22*tclk-25p)'
+.meas tran lo6_rise_ps param='1e12*(rise6-23*tclk-25p)'
+.meas tran lo7_rise_ps param='1e12*(rise7-24*tclk-25p)'
+.meas tran lo0_fall_ps param='1e12*(fall0-21*tclk-25p)'
+.meas tran lo1_fall_ps param='1e12*(fall1-22*tclk-25p)'
+.meas tran lo2_fall_ps param='1e12*(fall2-23*tclk-25p)'
+.meas tran lo3_fall_ps param='1e12*(fall3-24*tclk-25p)'
+.meas tran lo4_fall_ps param='1e12*(fall4-25*tclk-25p)'
+.meas tran lo5_fall_ps param='1e12*(fall5-26*tclk-25p)'
+.meas tran lo6_fall_ps param='1e12*(fall6-27*tclk-25p)'
+.meas tran lo7_fall_ps param='1e12*(fall7-28*tclk-25p)'
 
 * skew against lo0 plus k clock periods
 .meas tran skew_rise1 param='abs(rise1-rise0-1*tclk)'

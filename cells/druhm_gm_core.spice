@@ -12,31 +12,38 @@ xnn intn gnn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58
 xpn intn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends druhm_gm_unit
 
-* One trim slice, a scaled unit steered to either output.
+* One trim slice, copies of a base cell of 1/80 unit steered to either output.
 * sel high puts its current on the path's own polarity, low on the other,
 * so the slice always conducts and only its sign moves.
-.subckt druhm_gm_slice gnp gnn gpp gpn intp intn sel selb vdd vss
-+ wnmos=0.42 lnmos=1.05 wpmos=0.42 lpmos=0.525 wsw=0.42
-
-xnp dp gnp vss vss sky130_fd_pr__nfet_01v8 w={wnmos} l={lnmos} ad={wnmos*0.29} as={wnmos*0.29} pd={2*(wnmos+0.29)} ps={2*(wnmos+0.29)}
-xpp dp gpp vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
-xnn dn gnn vss vss sky130_fd_pr__nfet_01v8 w={wnmos} l={lnmos} ad={wnmos*0.29} as={wnmos*0.29} pd={2*(wnmos+0.29)} ps={2*(wnmos+0.29)}
-xpn dn gpn vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
+* Every bit of every bank is a number of copies of this one cell, so all
+* bits share one drain RC, one threshold and one corner shift. The kit
+* scales a device's corner Vth shift with its own w and w*l, so a wider or
+* stacked device for some bits would step differently at ss and ff. The
+* layout must keep every copy a finger of its own at w = 0.42 for the same
+* reason. mult gives the copies the mismatch of their whole area.
+* A copy is sized for 1/80 of the unit's gm, not its current. The narrow
+* long devices run at a lower gm/Id, so at tt a copy draws about 1.3/80 of
+* the unit's 40 uA a side. Its nfet and pfet stay within 10% of each other
+* at tt, and the path's self-bias takes up the rest at ss and ff.
+.subckt druhm_gm_slice gnp gnn gpp gpn intp intn sel selb vdd vss copies=1
+xnp dp gnp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, L for 1/80 of the unit's nfet gm at tt
+xpp dp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.92 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L for 1/80 of the unit's pfet gm at tt
+xnn dn gnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn dn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.92 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering switches
-* The output node sits at 0.41 V at ss and 0.9 V at ff, where a plain nfet
+* The output node sits at 0.41 V at ss and 1.0 V at ff, where a plain nfet
 * keeps only about 0.2 V of overdrive. Its few kohm are in series with a
 * current source, so they cost no gain.
-xs1 dp sel intp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
-xs2 dp selb intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
-xs3 dn sel intn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
-xs4 dn selb intp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+xs1 dp sel intp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one minimum switch a copy keeps the drain RC equal for every bit
+xs2 dp selb intn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3 dn sel intn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4 dn selb intp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends druhm_gm_slice
 
-* Six offset-binary slices of 1/80 x 2^k of a unit, 0.25% x 2^k of a 5-unit
-* path. Code c gives (2c - 63) x 0.25%, so code 32 is +0.25% and the reach is
-* +-15.75% in 0.5% steps. W/L scales with weight. Below 0.42 um of width the
-* length grows instead, which is the only place where L differs from 0.5.
+* Six offset-binary slices of 2^k copies, 0.25% x 2^k of a 5-unit path.
+* Code c gives (2c - 63) x 0.25%, so code 32 is +0.25% and the reach is
+* +-15.75% in 0.5% steps.
 .subckt druhm_gm_bank gnp gnn gpp gpn intp intn b0 b1 b2 b3 b4 b5 vdd vss
 xi0 b0 bb0 vdd vss druhm_gm_inv
 xi1 b1 bb1 vdd vss druhm_gm_inv
@@ -44,24 +51,24 @@ xi2 b2 bb2 vdd vss druhm_gm_inv
 xi3 b3 bb3 vdd vss druhm_gm_inv
 xi4 b4 bb4 vdd vss druhm_gm_inv
 xi5 b5 bb5 vdd vss druhm_gm_inv
-xs0 gnp gnn gpp gpn intp intn b0 bb0 vdd vss druhm_gm_slice wnmos=0.42 lnmos=1.05 wpmos=0.42 lpmos=0.525
-xs1 gnp gnn gpp gpn intp intn b1 bb1 vdd vss druhm_gm_slice wnmos=0.42 lnmos=0.525 wpmos=0.8 lpmos=0.5
-xs2 gnp gnn gpp gpn intp intn b2 bb2 vdd vss druhm_gm_slice wnmos=0.8 lnmos=0.5 wpmos=1.6 lpmos=0.5
-xs3 gnp gnn gpp gpn intp intn b3 bb3 vdd vss druhm_gm_slice wnmos=1.6 lnmos=0.5 wpmos=3.2 lpmos=0.5
-xs4 gnp gnn gpp gpn intp intn b4 bb4 vdd vss druhm_gm_slice wnmos=3.2 lnmos=0.5 wpmos=6.4 lpmos=0.5
-xs5 gnp gnn gpp gpn intp intn b5 bb5 vdd vss druhm_gm_slice wnmos=6.4 lnmos=0.5 wpmos=12.8 lpmos=0.5
+xs0 gnp gnn gpp gpn intp intn b0 bb0 vdd vss druhm_gm_slice copies=1
+xs1 gnp gnn gpp gpn intp intn b1 bb1 vdd vss druhm_gm_slice copies=2
+xs2 gnp gnn gpp gpn intp intn b2 bb2 vdd vss druhm_gm_slice copies=4
+xs3 gnp gnn gpp gpn intp intn b3 bb3 vdd vss druhm_gm_slice copies=8
+xs4 gnp gnn gpp gpn intp intn b4 bb4 vdd vss druhm_gm_slice copies=16
+xs5 gnp gnn gpp gpn intp intn b5 bb5 vdd vss druhm_gm_slice copies=32
 .ends druhm_gm_bank
 
-* The 45 deg path's copy of the bank, 7/5 of every device, wired at code 32.
-* It gives the middle path the same share of slice current, gate load and
-* switch junctions per unit as the trimmed paths, with the same +0.25%.
+* The 45 deg path's copy of the bank at code 32, from the same base cell.
+* 7/5 of 63 copies is 88.2, so 45 copies go to the path's own sign and 44
+* to the other. Slice current, gate load and switch junctions per unit then
+* match the trimmed paths within 1%, and the net +1 copy gives +0.18% of
+* the path's gain where the trimmed paths have +0.25%. A cell of 7/5 width
+* would fall in another model bin and track the trimmed banks' DC over
+* corners far worse.
 .subckt druhm_gm_bank_fixed gnp gnn gpp gpn intp intn vdd vss
-xs0 gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice wnmos=0.42 lnmos=0.75 wpmos=0.56 lpmos=0.5 wsw=0.59
-xs1 gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice wnmos=0.56 lnmos=0.5 wpmos=1.12 lpmos=0.5 wsw=0.59
-xs2 gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice wnmos=1.12 lnmos=0.5 wpmos=2.24 lpmos=0.5 wsw=0.59
-xs3 gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice wnmos=2.24 lnmos=0.5 wpmos=4.48 lpmos=0.5 wsw=0.59
-xs4 gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice wnmos=4.48 lnmos=0.5 wpmos=8.96 lpmos=0.5 wsw=0.59
-xs5 gnp gnn gpp gpn intp intn vdd vss vdd vss druhm_gm_slice wnmos=8.96 lnmos=0.5 wpmos=17.92 lpmos=0.5 wsw=0.59
+xup gnp gnn gpp gpn intp intn vdd vss vdd vss druhm_gm_slice copies=45
+xdown gnp gnn gpp gpn intp intn vss vdd vdd vss druhm_gm_slice copies=44
 .ends druhm_gm_bank_fixed
 
 * code bit complement
