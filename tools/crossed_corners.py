@@ -42,13 +42,16 @@ def run_bench(bench, corners, extra):
     """Run one bench at each corner in turn; its run folder is its own."""
     results = []
     for corner in corners:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + extra
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"] + extra
         done = subprocess.run(command, capture_output=True, text=True)
         table = Path(f"build/signoff/druhm_crossed.sim.{bench}/spec/table.md")
         figures = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+        # signoff sim exits 1 on a missed row, and its run folder is emptied
+        # first, so a table present now is this run's own.
         try:
-            if done.returncode != 0:
-                raise TableError(f"signoff sim exited {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
+            if not table.exists():
+                raise TableError(f"signoff sim exited {done.returncode} with no table: "
+                                 f"{(done.stderr or done.stdout).strip()[-300:]}")
             rows = table_rows(table.read_text(), table)
         except (TableError, OSError) as error:
             results.append((bench, corner, None, str(error), figures))
