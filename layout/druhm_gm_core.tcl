@@ -22,6 +22,16 @@ set fixed_slices {{45 vdd vss} {44 vss vdd}}
 # most rows of fingers in a slice device
 set copy_rows 4
 
+# A trim copy is a row of a tile: its nfet, two switches and pfet side by
+# side in the inner nfet row, the pfet in a well island of its own. Drains
+# face each other in pairs and a metal2 bar joins them along each row, so
+# every copy carries the same internal-node wiring whatever its bit. The
+# first switch's drain strap joins the rows, and tiles of one slice are
+# chained on their outer row only.
+set tile_rows 4
+set island_margin 0.2
+set bar_width 0.14
+
 # code inverter: wn ln wp lp
 set code_inverter {0.42 0.15 0.84 0.15}
 
@@ -34,10 +44,12 @@ set piece_p {16 0.5}
 # Rows 1 and 2 form the top inverter pair and rows 3 and 4 the bottom pair,
 # mirrored about y = 0. Each row turns its sources and drains to one channel
 # of tracks and its gates to another.
-array set row_type   {1 pfet 2 nfet 3 nfet 4 pfet}
-array set row_sd     {1 ch1 2 ch1 3 ch3 4 ch3}
-array set row_gate   {1 ch0 2 ch2 3 ch2 4 ch4}
-array set row_sdside {1 below 2 above 3 below 4 above}
+# Rows 5 and 6 are the trim pfets in the islands of rows 2 and 3.
+array set row_type   {1 pfet 2 nfet 3 nfet 4 pfet 5 pfet 6 pfet}
+array set row_sd     {1 ch1 2 ch1 3 ch3 4 ch3 5 ch1 6 ch3}
+array set row_gate   {1 ch0 2 ch2 3 ch2 4 ch4 5 ch2 6 ch2}
+array set row_sdside {1 below 2 above 3 below 4 above 5 above 6 below}
+array set row_band   {1 pfet 2 nfet 3 nfet 4 pfet 5 nfet 6 nfet}
 set finger_max {nfet 4 pfet 8}
 
 # Tracks from the centre outwards, ch3 and ch4 mirroring ch1 and ch0. A name
@@ -45,7 +57,7 @@ set finger_max {nfet 4 pfet 8}
 # drain and pfet gate track, and the two drain tracks of each path add up to
 # the same distance from the nfets.
 set channel_tracks {
-    ch2 {gnn vdd vss S2 S1 gnp}
+    ch2 {gnn P2 vdd vss S2 S1 P1 gnp}
     ch1 {vss LB vss inap vdd incp vss inbn vdd inbn+ vss inbp+ vdd inbp vss incn vdd inan vss LT vdd}
     ch0 {L vdd gpap vdd gpcp vdd gpbn+ vdd gpbn vdd gpbp+ vdd gpbp vdd gpcn vdd gpan vdd}
 }
@@ -54,9 +66,10 @@ set signal_width 0.4
 set rail_width 0.56
 
 # Path B feeds 7 units from full-length tracks that serve 5 on paths A and C.
-# Its extra tracks, marked +, are centred and cover this share of the length
-# so that every unit sees the same wiring capacitance (within 1.5%).
-array set extra_share {inbp 0.56 inbn 0.56 gpbp 0.54 gpbn 0.54}
+# Its extra tracks, marked +, are centred and cover this share of the length,
+# set for the closest gain per unit at 3 fLO. Every unit then sees the same
+# wiring capacitance within 2.5%.
+array set extra_share {inbp 0.64 inbn 0.64 gpbp 0.78 gpbn 0.78}
 
 # metal3 spines at both ends, outermost first
 set spine_nets {
@@ -168,7 +181,14 @@ proc device_cell {type w l nf m gatedir style} {
         set pad_high [expr {max($pad_high, [lindex $pad 2] + 0.165)}]
     }
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    set centres {}
+    foreach stripe $stripes {
+        lassign $stripe sx y1 y2
+        if {abs($sx - [lindex $columns 0 0]) < 0.001} {lappend centres [expr {($y1 + $y2) / 2}]}
+    }
     set device_cells($key) [dict create name $name stripes $columns \
+        centres [lsort -real $centres] low [expr {[lindex $bbox 1] / 200.0}] \
+        high [expr {[lindex $bbox 3] / 200.0}] \
         pads [lsort -real -index 0 $pads] width $width \
         diff_low $diff_low diff_high $diff_high pad_low $pad_low pad_high $pad_high]
     return $device_cells($key)
@@ -234,12 +254,14 @@ proc stub {channel x y_from net local} {
     lappend track_points [list $channel [format %.3f $y] $net $x]
 }
 
-# Place and wire one device, sources on even stripes. A unit's gate leaves
+# Place and wire one device, sources on even stripes unless flipped. A trim
+# copy's drains are left to the tile's bars. A unit's gate leaves
 # from its first finger, in row 3 from its last, so that the gate stubs of
 # rows 2 and 3 never meet. A slice's gates leave from a strap at its right.
-proc place {x device style local} {
+proc place {x device style local {tile ""}} {
     global row_type row_sd row_gate row_sdside row_edge row_tap placed
-    lassign $device row w l nf m gate drain source
+    global bar_x bar_y islands
+    lassign $device row w l nf m gate drain source flip strap
     set type $row_type($row)
     set cell [spec_cell $device $style]
     lappend placed([list $type $drain]) [list $x $row_edge($row) [llength [dict get $cell stripes]] $m]
@@ -251,13 +273,33 @@ proc place {x device style local} {
     box values [iu $x] [iu $y0] [iu $x] [iu $y0]
     getcell [dict get $cell name] child 0 0 parent [iu $x] [iu $y0]
 
+    if {$row in {5 6}} {
+        lappend islands [list $row [expr {$x - [dict get $cell width] / 2 - 0.1}] \
+            [expr {$x + [dict get $cell width] / 2 + 0.1}] \
+            [expr {$y0 + [dict get $cell low]}] [expr {$y0 + [dict get $cell high]}]]
+    }
+    if {$tile ne "" && $type eq "nfet"} {
+        set bar_y([list $tile $drain]) {}
+        foreach centre [dict get $cell centres] {
+            lappend bar_y([list $tile $drain]) [expr {$y0 + $centre}]
+        }
+    }
+
     set tap_net [expr {$type eq "pfet" ? "vdd" : "vss"}]
     set index 0
     set stripes [dict get $cell stripes]
     foreach stripe $stripes {
         lassign $stripe sx sy1 sy2
-        set net [expr {$index % 2 ? $drain : $source}]
+        set net [expr {($index + ($flip eq "flip")) % 2 ? $drain : $source}]
         set sx [expr {$x + $sx}]
+        if {$tile ne "" && $net eq $drain} {
+            if {$strap ne ""} {
+                rect metal1 [expr {$sx - 0.115}] [expr {$y0 + $sy1}] [expr {$sx + 0.115}] [expr {$y0 + $sy2}]
+            }
+            lappend bar_x([list $tile $drain]) $sx
+            incr index
+            continue
+        }
         if {$row_sdside($row) eq "below"} {
             set from [expr {$y0 + $sy2}]
         } else {
@@ -341,9 +383,52 @@ proc dummy_column {} {
     return [list dummy $devices {} {}]
 }
 
-# slice: sources, switches, code inverter and links
+# trim slice: tiles of copies, code inverter and links
+proc trim_columns {tag path copies sel selb mirror} {
+    global code_inverter slice_nfet slice_pfet slice_switch tile_rows slice_tiles slice_dir
+    set p [string tolower $path]
+    set dp ${tag}_dp
+    set dn ${tag}_dn
+    set rows [expr {min($copies, $tile_rows)}]
+    set local [dict create ch1 [dict create $selb LT] \
+        ch2 [dict create $sel S1 $selb S2 gp${p}p P1 gp${p}n P2] ch0 [dict create $sel L]]
+    set columns {}
+    set first [expr {$mirror ? "flip" : ""}]
+    set second [expr {$mirror ? "" : "flip"}]
+    set slice_tiles($tag) {}
+    set slice_dir($tag) [expr {$mirror ? -1 : 1}]
+    for {set tile 0} {$tile < $copies / $rows} {incr tile} {
+        set name ${tag}_$tile
+        lappend slice_tiles($tag) $name
+        # the islands' gate tracks, linked at the bank's first tile
+        set links {}
+        if {$tag eq "k${p}0" && $tile == 0} {
+            set links [list [list gp${p}p ch0 ch2] [list gp${p}n ch4 ch2]]
+        }
+        lappend columns [list source [list \
+            [list 2 {*}$slice_nfet 1 $rows gnp $dp vss $first] \
+            [list 3 {*}$slice_nfet 1 $rows gnn $dn vss $first]] {} $local {} $name]
+        lappend columns [list tile_switch [list \
+            [list 2 {*}$slice_switch 1 $rows $sel $dp in${p}p $second strap] \
+            [list 3 {*}$slice_switch 1 $rows $sel $dn in${p}n $second strap]] {} $local {} $name]
+        lappend columns [list tile_switch [list \
+            [list 2 {*}$slice_switch 1 $rows $selb $dp in${p}n $first] \
+            [list 3 {*}$slice_switch 1 $rows $selb $dn in${p}p $first]] {} $local {} $name]
+        lappend columns [list island [list \
+            [list 5 {*}$slice_pfet 1 $rows gp${p}p $dp vdd $second] \
+            [list 6 {*}$slice_pfet 1 $rows gp${p}n $dn vdd $second]] $links $local {} $name]
+    }
+    lassign $code_inverter iwn iln iwp ilp
+    lappend columns [list inverter [list \
+        [list 1 $iwp $ilp 1 1 $sel $selb vdd] [list 2 $iwn $iln 1 1 $sel $selb vss]] {} $local]
+    lappend columns [list link {} [list [list $sel ch0 ch2] [list $selb ch1 ch2]] $local]
+    if {$mirror} {return [lreverse $columns]}
+    return $columns
+}
+
+# fixed slice: sources and switches
 proc slice_columns {tag path copies sel selb mirror} {
-    global code_inverter slice_nfet slice_pfet slice_switch
+    global slice_nfet slice_pfet slice_switch
     set p [string tolower $path]
     set dp ${tag}_dp
     set dn ${tag}_dn
@@ -361,12 +446,6 @@ proc slice_columns {tag path copies sel selb mirror} {
     lappend columns [list switch [list \
         [list 2 {*}$slice_switch {*}$shape $selb $dp in${p}n] \
         [list 3 {*}$slice_switch {*}$shape $selb $dn in${p}p]] {} $local]
-    if {$selb ne "vdd" && $selb ne "vss"} {
-        lassign $code_inverter iwn iln iwp ilp
-        lappend columns [list inverter [list \
-            [list 1 $iwp $ilp 1 1 $sel $selb vdd] [list 2 $iwn $iln 1 1 $sel $selb vss]] {} $local]
-        lappend columns [list link {} [list [list $sel ch0 ch2] [list $selb ch1 ch2]] $local]
-    }
     if {$mirror} {return [lreverse $columns]}
     return $columns
 }
@@ -376,7 +455,7 @@ proc column_style {kind} {
 }
 
 proc column_width {column} {
-    global column_gap unit_pitch
+    global column_gap unit_pitch island_margin
     lassign $column kind devices links local width
     if {$kind eq "spacer"} {return $width}
     if {$kind eq "unit" || $kind eq "dummy"} {return $unit_pitch}
@@ -385,7 +464,9 @@ proc column_width {column} {
     foreach device $devices {
         set width [expr {max($width, [dict get [spec_cell $device [column_style $kind]] width])}]
     }
+    if {$kind eq "tile_switch"} {return [expr {$width + 0.74}]}
     if {[column_style $kind] eq "copies"} {set width [expr {$width + 0.8}]}
+    if {$kind eq "island"} {set width [expr {$width + 2 * $island_margin}]}
     return [expr {$width + $column_gap}]
 }
 
@@ -411,8 +492,8 @@ set bank_c {}
 set bank_b {}
 for {set bit 0} {$bit < 6} {incr bit} {
     set copies [lindex $trim_copies $bit]
-    lappend bank_a {*}[slice_columns ka$bit A $copies c0_$bit ka${bit}_selb 0]
-    set bank_c [concat [slice_columns kc$bit C $copies c90_$bit kc${bit}_selb 1] $bank_c]
+    lappend bank_a {*}[trim_columns ka$bit A $copies c0_$bit ka${bit}_selb 0]
+    set bank_c [concat [trim_columns kc$bit C $copies c90_$bit kc${bit}_selb 1] $bank_c]
 }
 # The fixed bank's slices sit either side of the centre, the narrower one
 # padded, so that the units stay symmetric.
@@ -449,7 +530,7 @@ foreach column $columns {
     lassign $column kind devices
     foreach device $devices {
         set row [lindex $device 0]
-        set type $row_type($row)
+        set type $row_band($row)
         set cell [spec_cell $device [column_style $kind]]
         set span [expr {[dict get $cell diff_high] - [dict get $cell diff_low]}]
         if {$row_sdside($row) eq "below"} {
@@ -470,15 +551,17 @@ set ch1_top [expr {$ch1_base + ([llength [dict get $channel_tracks ch1]] - 1) * 
 set edge_p [expr {$ch1_top + 1.8}]
 set well_top [expr {$edge_p + $diff_span(pfet) + 0.6}]
 set ch0_base [expr {round(($edge_p + $reach(pfet) + 1.2) * 10) / 10.0}]
-array set row_edge [list 1 $edge_p 2 $edge_n 3 [expr {-$edge_n}] 4 [expr {-$edge_p}]]
+array set row_edge [list 1 $edge_p 2 $edge_n 3 [expr {-$edge_n}] 4 [expr {-$edge_p}] \
+    5 $edge_n 6 [expr {-$edge_n}]]
 array set row_tap [list 1 [expr {$edge_p - 0.9}] 2 [expr {$edge_n + 0.9}] \
-    3 [expr {-$edge_n - 0.9}] 4 [expr {-$edge_p + 0.9}]]
+    3 [expr {-$edge_n - 0.9}] 4 [expr {-$edge_p + 0.9}] 5 [expr {$edge_n + 0.9}] \
+    6 [expr {-$edge_n - 0.9}]]
 
 # tracks as {name y}
 set tracks [dict create]
 set index 0
 foreach name $names {
-    dict lappend tracks ch2 [list $name [expr {($index - 2.5) * $track_pitch}]]
+    dict lappend tracks ch2 [list $name [expr {($index - ([llength $names] - 1) / 2.0) * $track_pitch}]]
     incr index
 }
 foreach {channel mirror base} [list ch1 ch3 $ch1_base ch0 ch4 $ch0_base] {
@@ -503,12 +586,13 @@ proc track_half {name} {
 set total 0
 foreach column $columns {set total [expr {$total + [column_width $column]}]}
 set x [expr {-$total / 2.0}]
+set islands {}
 foreach column $columns {
     set width [column_width $column]
     set centre [expr {round(($x + $width / 2.0) * 100) / 100.0}]
-    lassign $column kind devices links local
+    lassign $column kind devices links local - tile
     foreach device $devices {
-        place $centre $device [column_style $kind] $local
+        place $centre $device [column_style $kind] $local $tile
     }
     set offset -0.4
     foreach link $links {
@@ -531,20 +615,80 @@ foreach column $columns {
 set array_left [expr {-$total / 2.0}]
 set array_right [expr {$total / 2.0}]
 
+# drain bars, one a row of copies, and the chain between tiles
+foreach key [array names bar_x] {
+    set xs [lsort -real $bar_x($key)]
+    set bar_span($key) [list [lindex $xs 0] [lindex $xs end]]
+    foreach y $bar_y($key) {
+        rect metal2 [lindex $xs 0] [expr {$y - $bar_width / 2}] [lindex $xs end] [expr {$y + $bar_width / 2}]
+        foreach x $xs {via1 $x $y}
+    }
+}
+
+# Every tile carries its share of a chain link, the last one of a slice as
+# a stub, so that the links add the same wiring to every copy.
+set pitch 0
+foreach column [lrange $bank_a 0 3] {set pitch [expr {$pitch + [column_width $column]}]}
+foreach tag [array names slice_tiles] {
+    foreach side {dp dn} {
+        set previous ""
+        foreach tile $slice_tiles($tag) {
+            set key [list $tile ${tag}_$side]
+            set ys $bar_y($key)
+            set y [expr {$side eq "dp" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+            lassign $bar_span($key) x1 x2
+            if {$previous ne ""} {
+                set left [lindex $bar_span($previous) 1]
+                set right $x1
+                if {$left > $right} {
+                    set left $x2
+                    set right [lindex $bar_span($previous) 0]
+                }
+                rect metal2 $left [expr {$y - $bar_width / 2}] $right [expr {$y + $bar_width / 2}]
+            }
+            if {$tile eq [lindex $slice_tiles($tag) end]} {
+                set stub_length [expr {($pitch - ($x2 - $x1)) * [llength $ys] / $tile_rows}]
+                if {$slice_dir($tag) > 0} {
+                    rect metal2 $x2 [expr {$y - $bar_width / 2}] [expr {$x2 + $stub_length}] [expr {$y + $bar_width / 2}]
+                } else {
+                    rect metal2 [expr {$x1 - $stub_length}] [expr {$y - $bar_width / 2}] $x1 [expr {$y + $bar_width / 2}]
+                }
+            }
+            set previous $key
+        }
+    }
+}
+
 # ---- taps and wells ----------------------------------------------------------
 
+proc tap_strip {diff contact y x1 x2} {
+    rect $diff $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
+}
+
+# The inner rows' substrate taps stop short of each island, which has a
+# well tap of its own on the same line.
 foreach row {1 2 3 4} {
     set y $row_tap($row)
     if {$row_type($row) eq "pfet"} {
-        set diff nsd
-        set contact nsc
-    } else {
-        set diff psd
-        set contact psc
+        tap_strip nsd nsc $y $array_left $array_right
+        continue
     }
-    rect $diff $array_left [expr {$y - 0.21}] $array_right [expr {$y + 0.21}]
-    rect $contact [expr {$array_left + 0.2}] [expr {$y - 0.085}] [expr {$array_right - 0.2}] [expr {$y + 0.085}]
-    rect li [expr {$array_left + 0.12}] [expr {$y - 0.165}] [expr {$array_right - 0.12}] [expr {$y + 0.165}]
+    set from $array_left
+    foreach island [lsort -real -index 1 $islands] {
+        lassign $island island_row x1 x2 y1 y2
+        if {$row_tap($island_row) != $y} {continue}
+        tap_strip psd psc $y $from [expr {$x1 - 0.4}]
+        tap_strip nsd nsc $y [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]
+        set from [expr {$x2 + 0.4}]
+        if {$y > 0} {
+            rect nwell $x1 $y1 $x2 [expr {$y + 0.55}]
+        } else {
+            rect nwell $x1 [expr {$y - 0.55}] $x2 $y2
+        }
+    }
+    tap_strip psd psc $y $from $array_right
 }
 foreach sign {1 -1} {
     rect nwell [expr {$array_left - 0.3}] [expr {$sign * ($edge_p - 1.3)}] \

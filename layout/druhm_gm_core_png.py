@@ -37,4 +37,4 @@ for name, layer, datatype, colour in layers:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 400)
+view.save_image(png, 2000, 380)

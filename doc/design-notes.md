@@ -10,13 +10,52 @@ That self-bias is a feedback loop with a gain of about 45, and its two poles (th
 
 Every impedance that sets a path's gain or phase is part of the unit: the pfet coupling capacitor, the 200 kohm feedback resistor, the 2 pF output coupling capacitor, and the devices' own capacitance. Path A has five units, path B seven and path C five, so the three paths scale exactly. The 45 deg path carries a 7/5 copy of the trim bank, wired at code 32, which gives it the same share of slice current, gate load and switch junctions as the trimmed paths.
 
-Trim slices are scaled units without passives, steered by plain nfets to either polarity. Slice k carries 2^k/80 of a unit, which is 0.25% x 2^k of a 5-unit path, and the code is offset binary. W/L scales with weight, and only the two smallest slices use a longer channel, because the width cannot go below 0.42 um.
+Every trim slice is a number of copies of one base cell: an nfet 0.42/1.5 on the shared nfet gate, a pfet 0.42/0.92 on the path's pfet gate, and two steering nfets 0.42/0.15 a side. Slice k has 2^k copies, and the base cell's lengths make its gm 1/80 of a unit's, so slice k gives 0.25% x 2^k of a 5-unit path. A slice's switches grow with its copies, so every bit has the same RC and the same threshold, and its steps stay in phase at 3 fLO. The lengths were chosen for gm, not for current, because the narrow devices run at a lower gm/Id (a copy draws about 1.3/80 of the unit current). A slice is written as one instance of the base cell with m = mult = copies, so it gets one mismatch draw with the sigma of its whole area. The code is offset binary, so code c gives (2c - 63) x 0.25% and code 32 is +0.25%. Path B carries 45 copies of the same cell on its own sign and 44 on the other, about 7/5 of a bank's 63, which leaves it 0.07% under the side paths' +0.25%.
+
+The trim_step bench simulates all 64 codes with the paths loaded by their mixer quads and prints each bit's complex step at fLO, 3 fLO and 5 fLO and every carry at 3 fLO. On the schematic the in-phase carries lie between 0.47% (ss) and 0.57% (ff), with quadrature parts under 0.12% (trim_step runs at tt, ss and ff, 40 and 120 MHz). Under mismatch the larger bits spread more than that window allows: 30 seeds at tt give a sigma of 0.18% for bit 5 and 0.14% for the carry from 31 to 32, so single seeds reach carries from 0.15% to 0.82%, none negative. Those sigma rows are stretch rows, because the model takes each seed's own bit steps and the search's tolerance is only known once the model exists.
 
 ## Virtual ground and its common mode
 
 The mixer switches need overdrive at ss, 1.62 V, -40 C, where nfet_01v8's threshold is near 0.72 V. The op-amp's PMOS input pair needs the opposite, because pfet_01v8's threshold is near 1.1 V there. A common mode of 0.35 VDD leaves the tail source of a PMOS pair above the supply. The common mode is therefore vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff, tia_loop runs), which leaves the on switches 0.54 V of overdrive at ss (the operating-point table below).
 
 The mixer's 2 fLO products are large at vx, because the three paths add for them as they do for the fundamental. They fold back to the IF through every unit's output admittance, and for the H3 tone this term does not cancel. With 20 pF from each virtual ground to ground, the first channel run gave 36.0 dBc at tt, 120 MHz (channel bench, run of the first integration). Now 40 pF sits between vxp and vxn, where it counts twice against differential products, and 10 pF sits from each side to ground for the common mode. A 24 ohm resistor R_s between C_x and the op-amp's summing node keeps C_x out of the loop's feedback factor. The same run then gave 56.7 dBc, and with the final transconductor unit the sign-off run gives 57.7 to 59.7 dBc at 120 MHz and 54.3 to 56.6 dBc at 40 MHz over the three corners.
+
+## The drawn core
+
+The transconductor array's transistors form the leaf druhm_gm_core, drawn by
+layout/druhm_gm_core.tcl from the kit's Magic device generators. The MIM
+capacitors and poly resistors of every unit, and the shared gate bias, stay in
+the schematic level druhm_gm_array above it. The core is 614.2 um by 105.0 um.
+
+Four rows are mirrored about the horizontal centre line: p-half pfets, nfets,
+nfets and n-half pfets from top to bottom. Every unit half is drawn as two
+pieces (nfet 2 x 4/0.5, pfet 2 x 8/0.5), one in the upper pair of rows and one
+at the point-mirrored place in the lower pair. The units run left to right in
+the order A B C B A C B A B C B A C B A C B, so that every path's centroid,
+each half's and each device type's separately, lies at the array's centre in
+both axes (the script prints them). Bank A sits at the left end and bank C at
+the right, mirrored, and bank B's two slices sit either side of the centre.
+A dummy column closes both edges of every unit block, and a tap stripe runs
+along every row.
+
+Each trim copy is one row of a tile in the inner nfet rows: its nfet, its two
+switches and its pfet side by side, the pfet in a small n-well island of its
+own. The drains face each other in pairs and a short metal2 bar joins them, so
+a slice's internal nodes never cross a routing channel and their wiring grows
+with the copies (1.03 to 1.24 fF a copy from bit 5 to bit 0, from the merged
+extraction). Tiles are four rows, so bits 3 to 5 use 2, 4 and 8 tiles. Sources and drains go to one channel of metal2 tracks and
+gates to another, joined by metal3 spines at both ends, and every port is
+labelled on its track.
+
+Every trim copy is a gate finger of its own at 0.42 um, because the kit's
+corner shift of the threshold follows each device's own width. Magic therefore
+extracts 2064 fingers. The channel simulates the extraction with each set of
+parallel fingers (same model, size and nets) merged into one instance with
+m = mult = count (tools/merge_fingers.py, run by make layout), which keeps
+every extracted capacitor and the kit's mismatch sigma of the whole area and
+leaves 150 instances. The core's own sign-off checks that netlist against the
+schematic, and its match rows gave the same figures on it as on Magic's flat
+netlist to the printed digit.
 
 ## Operating point at ss, 1.62 V, -40 C
 
@@ -66,3 +105,14 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 | The unit's pfet self-bias loop had 29 to 33 deg of phase margin | Its drain and gate poles both sat near 1 MHz under a loop gain of 45 | A lead capacitor in the feedback resistor, see below |
 | A 0.25 pF lead across the whole 200 kohm cost 3 dB of gain and took nominal HR3 from 56.7 to 46.2 dBc at tt, 120 MHz | At RF the drain saw the lead in series with the gate node, about 0.2 pF to ground a unit, which took the unit's output impedance at 2 fLO + IF from 17 to 2.3 kohm | The resistor is split 150 + 50 kohm and 0.3 pF sits across the drain-side part only, 65 to 67 deg with the RF path nearly unchanged |
 | The first channel run took 10 CPU-minutes for 0.6 us | A 20 ps step limit on top of the clock edges | The step limit is gone, and the H3 run lasts 0.6 us at either fLO |
+| Trim steps out of phase at 3 fLO (31 to 32 of path A: -0.2% in phase, 1.6% in quadrature, AC of the array at tt, 120 MHz) | Every steering switch was 0.42/0.15, so a slice's RC grew with its weight, and the two lowest slices used narrow devices with other thresholds | Every slice built from copies of one base cell with its own switches |
+| Low bits as series stacks of a 0.8/0.5 base came out at 64% of their weight and lagged about 70 deg at 3 fLO | The inner nodes of the stack add poles | One base cell of 1/80 of a unit, copied 2^k times |
+| That base cell at 0.42/1.05 (n) and 0.42/0.525 (p) was 1.5 to 2.9 times too strong | Narrow-width effect of the 0.42 um devices | Lengths set by simulation |
+| Lengths sized for current (n 2.05, p 1.2) gave a 0.39% step and 24 deg of lag | The narrow devices run at a lower gm/Id, and the longer channel lags | Lengths sized for gm: n 1.5, p 0.92 |
+| Path B's bank as a 7/5-width cell gave a path gain match of 0.30 to 0.57% | The wider devices fall in another bin of the kit's model | 45 + 44 copies of the same base cell, 0.10% |
+| A subcircuit parameter named ln broke the deck | ngspice reads ln as its logarithm | Renamed |
+| Path B's gain came out 1.1% high on the first extracted core (-0.05% with its devices alone) | B's drain wiring was 47 fF a unit against 62 fF for A, because full-length tracks were shared by 7 units against 5, and neighbouring tracks switched in opposite phase | Supply shields between signal tracks, a balanced track order, and partial tracks on path B |
+| Close via1 pairs 0.26 to 0.32 um apart, and tap diffusion 0.22 um from the switches' gate contacts | Drawn on a coarse pitch | Close vias share one via through a metal1 bar, and the taps moved out 0.11 um |
+| Bank B's two slices differ in width, which moved the units off the centre | 45 against 44 copies | The narrower slice is padded |
+| Magic extracts every gate finger as its own device, 2064 in the core, five times the device count of the whole channel | Trim copies must be separate 0.42 um fingers for the kit's corner shift | Parallel fingers with the same nets and size merged into one instance with m = mult = count, 150 instances |
+| On the first drawn core the low trim bits lagged more than the high ones, so the carry from 31 to 32 reached 1.11% and its quadrature part 0.31% at 3 fLO at the crossing fs, 1.98 V (trim_step on the extracted core) | Each slice's internal nodes had about 4.6 fF of wiring that did not grow with its copies, because every pfet drain crossed a whole routing channel to its nfet | Every copy drawn as a local tile row with its own switches, 1.03 to 1.24 fF a copy, 0.48% and 0.25% there |
