@@ -1,14 +1,52 @@
 # DRUHM I channel
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim test pytest signoff pending clean
+# one HR3 figure: the channel bench at tt, fLO 120 MHz
+HR3_RUN := signoff sim signoff/druhm.toml channel --corner tt --at flo=120e6
+FLOOR_DIR := build/floor
+
+# The second line of bash's times is the CPU of every finished child, user
+# then system. times must not run in a pipe, whose subshell has no children.
+CPU_MINUTES := awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += 60 * part[1] + part[2] } printf "%.1f", total / 60 }'
+
+.PHONY: sim test layout pytest signoff pending cpu floor crossed clean
 
 sim:
 	signoff sim signoff/druhm.toml channel --corner $(CORNER)
 
-test: pytest signoff pending
+# The whole test records its own CPU time for make cpu, pass or fail.
+test:
+	@mkdir -p build
+	@status=0; $(MAKE) --no-print-directory layout pytest signoff pending || status=$$?; \
+	times > build/test_cpu.txt; \
+	echo "make test: $$($(CPU_MINUTES) build/test_cpu.txt) CPU-minutes"; \
+	exit $$status
+
+# The drawn core, its extraction, and the extraction with parallel fingers
+# merged, which the sign-off simulates. The script stops on its first Tcl
+# error without writing the GDS, so the old file is removed first.
+CORE_GDS := build/layout/druhm_gm_core.gds
+CORE_NETLIST := build/layout/druhm_gm_core_merged.spice
+
+layout: $(CORE_NETLIST)
+
+$(CORE_GDS): layout/druhm_gm_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/druhm_gm_core.tcl < /dev/null
+	test -s $@
+
+$(CORE_NETLIST): $(CORE_GDS) cells/druhm_gm_core.spice tools/merge_fingers.py
+	rm -f build/extracted/druhm_gm_core.spice
+	signoff extract signoff/druhm_gm_core.toml druhm_gm_core -D core_netlist=
+	$(PYTHON) tools/merge_fingers.py build/extracted/druhm_gm_core.spice $@
+
+# the layout picture in doc/, from the GDS
+doc/druhm_gm_core.png: $(CORE_GDS) layout/druhm_gm_core_png.py
+	$(PYTHON_EXE) layout/druhm_gm_core_png.py $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +61,40 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# signoff sim exits non-zero at 120 MHz because the start-up row is measured at
+# 40 MHz only, so these targets check for the HR3 figure instead.
+cpu:
+	@mkdir -p build
+	@$(HR3_RUN) > build/hr3_sim.log 2>&1; \
+	times > build/hr3_cpu.txt; \
+	cat build/hr3_sim.log; \
+	echo "one HR3 figure, tt, fLO 120 MHz: $$($(CPU_MINUTES) build/hr3_cpu.txt) CPU-minutes"; \
+	if [ -s build/test_cpu.txt ]; then \
+	  echo "last make test: $$($(CPU_MINUTES) build/test_cpu.txt) CPU-minutes"; \
+	else \
+	  echo "last make test: not recorded"; \
+	fi; \
+	grep -q 'hr3_db=' build/hr3_sim.log
+
+# The bench's own options against reltol 1e-4, on a copy of the same deck.
+floor:
+	@$(HR3_RUN) || true; \
+	set -e; \
+	run=$$(ls -d build/signoff/*.sim.channel/spec/channel/tt_flo_120000000.0 | head -n 1); \
+	rm -rf $(FLOOR_DIR); mkdir -p $(FLOOR_DIR); \
+	cp -r $$run/. $(FLOOR_DIR)/; \
+	rm -f $(FLOOR_DIR)/*.txt; \
+	sed -i 's/^\.control$$/.options reltol=1e-4\n.control/' $(FLOOR_DIR)/run.sp; \
+	grep -q '^\.options reltol=1e-4$$' $(FLOOR_DIR)/run.sp; \
+	echo "set num_threads=1" > $(FLOOR_DIR)/.spiceinit; \
+	echo "== reltol 1e-4 run in $(FLOOR_DIR)"; \
+	(cd $(FLOOR_DIR) && ngspice -b run.sp > run.log 2>&1); \
+	$(PYTHON) tools/floor.py --run $$run --reference $(FLOOR_DIR)
+
+# Block benches at the crossed corners, outside CI; the table goes to doc/.
+crossed:
+	$(PYTHON) tools/crossed_corners.py --channel
 
 clean:
 	rm -rf build spec

@@ -2,30 +2,50 @@
 .include cells/druhm_gm_array.spice
 .include cells/druhm_i.spice
 
+.param vdd = 1.8
+.param flo = 120e6
 .param fif = 5e6
-.param ampf = 0.01
-.param amph = 0
-* 120 MHz: 0.4 us to settle and one IF period. 40 MHz: the start-up run.
-.param tstop = {flo < 60e6 ? 2.5e-6 : 0.6e-6}
+.param amp = 0.01
 
-* supply, 20 ns ramp
-vdd vdd 0 pwl(0 0 20n {vdd})
+* At 120 MHz the plus run has the H3 tone at +amp and the minus run at -amp,
+* so half their difference is the H3 response alone and half their sum the
+* fundamental's. Both start from the operating point and last 0.1 us to
+* settle plus two IF periods, which are compared.
+.param hsign = 1
+
+* At 40 MHz one run from a supply ramp, 2.5 us long with the fundamental
+* alone, gives the start-up figure and the gain.
+.param ramp = {flo < 60e6}
+.param vstart = {ramp ? 0 : vdd}
+.param amph = {ramp ? 0 : amp}
+.param tstop = {ramp ? 2.5e-6 : 0.5e-6}
+
+* The control section cannot read a .param, so this source carries the
+* start-up flag into it.
+vflag flag 0 {ramp}
+rflag flag 0 1meg
+
+* supply, with a 20 ns ramp in the start-up run
+vdd vdd 0 pwl(0 {vstart} 20n {vdd})
 
 * bench bias current and trim code 32
-vbench vbench 0 pwl(0 0 20n {vdd})
+vbench vbench 0 pwl(0 {vstart} 20n {vdd})
 ibias vbench ibias 20u
-vcode vcode 0 pwl(0 0 20n {vdd})
+vcode vcode 0 pwl(0 {vstart} 20n {vdd})
 
 * clock at 8 fLO through 50 ohm, 50 ps edges
 vclk clks 0 pulse(0 {vdd} 0 50p 50p {0.5/(8*flo) - 50p} {1/(8*flo)})
 rclk clks clk8 50
 
-* RF, 100 ohm differential source, fLO + IF and 3 fLO + IF tones
-vrfp1 rfsp 0 sin(0 {ampf} {flo + fif})
-vrfp3 rfsp2 rfsp sin(0 {amph} {3*flo + fif})
+* RF, 100 ohm differential source
+* The fundamental sits at fLO - fIF, where its third-order product with the H3
+* tone falls on a 15 MHz IF. At fLO + fIF that product would land on fLO - fIF
+* and convert to the 5 MHz IF with full gain.
+vrfp1 rfsp 0 sin(0 {amp} {flo - fif})
+vrfp3 rfsp2 rfsp sin(0 {hsign*amph} {3*flo + fif})
 rrfp rfsp2 rfp 50
-vrfn1 rfsn 0 sin(0 {-ampf} {flo + fif})
-vrfn3 rfsn2 rfsn sin(0 {-amph} {3*flo + fif})
+vrfn1 rfsn 0 sin(0 {-amp} {flo - fif})
+vrfn3 rfsn2 rfsn sin(0 {-hsign*amph} {3*flo + fif})
 rrfn rfsn2 rfn 50
 
 xdut rfp rfn clk8 ibias 0 0 0 0 0 vcode 0 0 0 0 0 vcode ifp ifn vdd 0 druhm_i
@@ -36,28 +56,41 @@ radp ifp 0 20k
 cadn ifn 0 2p
 radn ifn 0 20k
 
+* The LO edges need trtol=1. With the default of 7 their timing wanders by
+* picoseconds at ss, and the H3 phasor moves by a vector only 63 dB under the
+* fundamental.
+.options trtol=1
 .tran 0.1n {tstop}
 .save v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan)
-+ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
++ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* fundamental tone, with the start-up and bias records
-run
-linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
-wrdata fund.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+op
+let startup = flag
+set startup = "$&startup"
 
-* third-harmonic tone, same EMF
-* 0.6 us at either fLO, because start-up is taken from the first run.
-alterparam ampf = 0
-alterparam amph = 0.01
-reset
-tran 0.1n 0.6u
-linearize v(ifp) v(ifn)
-wrdata h3.txt v(ifp) v(ifn)
+if $startup
+* A 10 mV band and the gain need no picosecond LO edges, so the start-up run
+* keeps the cheaper default trtol.
+  option trtol=7
+  run
+  linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+  wrdata startup.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+else
+  run
+  linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+  wrdata plus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+
+  alterparam hsign = -1
+  reset
+  run
+  linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+  wrdata minus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
+end
 .endc
 .end

@@ -5,7 +5,7 @@
 xlo clk8 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss druhm_lo_div8
 
 xgm rfp rfn ia_p ia_n ib_p ib_n ic_p ic_n c0_0 c0_1 c0_2 c0_3 c0_4 c0_5
-+ c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vbn vdd vss gm_array
++ c90_0 c90_1 c90_2 c90_3 c90_4 c90_5 vbn vdd vss druhm_gm_array
 
 xmix ia_p ia_n ib_p ib_n ic_p ic_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vxp vxn vss druhm_mixer
 

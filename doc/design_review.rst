@@ -131,3 +131,69 @@ which hold.
      - gm_loop prints the loop's phase margin at each corner, row gm_bias_pm
        of at least 45 deg; the planted fault gm_lead_cap must fail it
      - yes
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review, its sign-off run repeated
+on a clean clone, and windows of the run's own waveforms re-measured. The
+findings continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R12
+     - The trim does not step cleanly at 3 fLO. AC of the array at tt,
+       120 MHz: code 31 to 32 of path A steps +0.19% at fLO and -0.2% at
+       3 fLO with 1.6% in quadrature, and 15 to 16 steps -0.38%. Every
+       steering switch was 0.42/0.15, so a slice's RC grew with its weight,
+       and the two lowest slices used narrow devices with other thresholds.
+     - breaks the search and the model
+     - TRIM_FIX
+     - trim_step prints each bit's complex step at fLO, 3 fLO and 5 fLO and
+       every carry at 3 fLO; rows trim_carry_min, trim_carry_max and
+       trim_quad at every corner and both fLO
+     - yes
+   * - R13
+     - An HR3 figure near 58 dBc moved by up to 3.5 dB between consecutive
+       IF periods of the H3 run, and by up to 6 dB when a linear drift was
+       removed. The H3 run had no drift check, and at 40 MHz it was read
+       1.9 us before the fundamental.
+     - every calibrated transistor figure rests on it
+     - SETTLE_FIX
+     - SETTLE_TEST
+     - yes
+   * - R14
+     - No numerical floor was known for the HR3 figure. At 58 dBc the IF
+       tone is 0.2 mV on 0.26 V nodes, the size of what reltol 1e-3 accepts.
+     - would decide figures between 42 and 60 dBc
+     - One recorded comparison of the mended bench against reltol 1e-4, the
+       floor kept 10 dB under the smallest H3 that a row judges.
+     - FLOOR_RUN
+     - yes
+   * - R15
+     - One channel figure cost 12 to 15 CPU-minutes. Device evaluation is 77%
+       of it, and KLU, bypass and a larger step limit did not help.
+     - breaks CI's limit on a machine of two cores
+     - COST_FIX
+     - make cpu prints the CPU time of one HR3 figure and of the whole
+       make test; both are in the README
+     - yes
+   * - R16
+     - The model's virtual-ground term needs each path's complex output
+       admittance at fLO +- IF and 3 fLO +- IF with the quad switches
+       attached. About 30 fF of drain junction per half-unit is 14.5 kohm
+       there against r_u of 25 kohm, so the admittance is 1.8 times its real
+       part, and gm_paths measured r_u with ideal sources.
+     - about 0.5 dB of model_err
+     - The model takes the admittance from the extracted array with the
+       quad switches attached.
+     - model_err at 40 and 120 MHz, with the model
+     - no

@@ -163,3 +163,47 @@ def test_silent_h3_run_refused(runs, tmp_path):
     assert result.returncode != 0
     assert "hr3_db" not in result.stdout
     assert "no tone" in result.stderr
+
+
+# pairs of runs whose H3 tones have opposite signs
+
+def test_pair_reads_h3_under_a_ramp(tmp_path):
+    plus, minus = cases.pair_runs(tmp_path, cases.TONE, 2e-4, ramp=1e-3)
+    common, signed = hr.split_pair(plus, minus, "v(ifp)", "v(ifn)", cases.FIF, 2)
+    for fundamental, third in zip(common, signed):
+        assert abs(third) == pytest.approx(2e-4, rel=1e-3)
+        assert hr.degrees(third) == pytest.approx(math.degrees(-1.1), abs=0.1)
+        assert hr.decibels(abs(fundamental) / abs(third)) == pytest.approx(20 * math.log10(cases.TONE / 2e-4), abs=0.5)
+
+    # the same ramp under a lone 0.2 mV tone moves a plain read by several dB
+    t = cases.grid(2e-7)
+    lone = hr.coherent_amplitude(t, cases.cosine(t, cases.FIF, 2e-4) + 1e-3 * cases.FIF * t, cases.FIF, 0.0, 1)
+    assert abs(hr.decibels(abs(lone) / 2e-4)) > 3
+
+
+def test_swapped_pair_turns_h3_by_half_a_turn(tmp_path):
+    plus, minus = cases.pair_runs(tmp_path, cases.TONE, 2e-4)
+    _, straight = hr.split_pair(plus, minus, "v(ifp)", "v(ifn)", cases.FIF, 1)
+    _, swapped = hr.split_pair(minus, plus, "v(ifp)", "v(ifn)", cases.FIF, 1)
+    assert (hr.degrees(swapped[0]) - hr.degrees(straight[0])) % 360 == pytest.approx(180.0, abs=0.01)
+    assert abs(swapped[0]) == pytest.approx(abs(straight[0]), rel=1e-9)
+
+
+def test_pair_of_unequal_lengths(tmp_path):
+    long_plus, _ = cases.pair_runs(tmp_path / "long", cases.TONE, 2e-4, stop=8e-7)
+    _, short_minus = cases.pair_runs(tmp_path / "short", cases.TONE, 2e-4, stop=4e-7)
+    _, signed = hr.split_pair(long_plus, short_minus, "v(ifp)", "v(ifn)", cases.FIF, 2)
+    assert [abs(third) for third in signed] == pytest.approx([2e-4, 2e-4], rel=1e-3)
+
+
+@pytest.mark.parametrize("stop, reason", [(5e-7, "not a whole number of periods"), (6e-7, "no sign-following tone")])
+def test_pair_refusals(tmp_path, stop, reason):
+    plus, _ = cases.pair_runs(tmp_path / "a", cases.TONE, 2e-4)
+    other, _ = cases.pair_runs(tmp_path / "b", cases.TONE, 2e-4, stop=stop)
+    with pytest.raises(hr.MeasureError, match=reason):
+        hr.split_pair(plus, other, "v(ifp)", "v(ifn)", cases.FIF, 2)
+
+
+def test_window_count_refused():
+    with pytest.raises(hr.MeasureError, match="whole number"):
+        hr.last_windows(cases.grid(6e-7), cases.FIF, 0)

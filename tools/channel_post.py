@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the channel bench from the two tables that its deck writes."""
+"""Figures of the channel bench from the tables that its deck writes."""
 
 import argparse
 import os
@@ -7,12 +7,20 @@ import sys
 
 import numpy as np
 
-from hr import MeasureError, column, decibels, differential_tone, read_table, time_column, time_grid
+from hr import (MeasureError, column, decibels, differential_tone, last_windows, read_table, split_pair,
+                time_column, time_grid)
 from settle import drift, node_values, settle_time
 
 IF_HZ = 5e6
 EMF_V = 0.02
 BAND_V = 0.01
+WINDOWS = 2
+WINDOW_DB = 0.5
+
+# The two runs at 120 MHz differ only in the sign of the 3 fLO + fIF tone.
+# At 40 MHz one run from a supply ramp gives the gain and the start-up.
+RUNS = ("plus.txt", "minus.txt")
+STARTUP = "startup.txt"
 
 # IF common mode and every transconductor bias node
 WATCHED = [
@@ -61,47 +69,108 @@ def lo_average(v, flo, dt):
     return smooth
 
 
-def figures(fund_path, h3_path, flo, vdd, startup):
-    names, data = read_table(fund_path)
-    t = time_column(names, data)
-    _, dt = time_grid(t)
-    period = 1 / IF_HZ
-    start = float(t[-1]) - period
-    if start <= 0:
-        raise MeasureError(f"{fund_path}: shorter than one IF period")
+def lo_frequency(path, vdd):
+    """fLO from the rising edges of lo0 over the last IF period of a run."""
+    names, data = read_table(path)
+    try:
+        t = time_column(names, data)
+        start = last_windows(t, IF_HZ, 1)[0]
+        high = column(names, data, LO[0])[t >= start] > vdd / 2
+        rising = np.flatnonzero(high[1:] & ~high[:-1])
+        if len(rising) < 2:
+            raise MeasureError(f"{LO[0]} has {len(rising)} rising edges in the last IF period")
+        edges = t[t >= start][rising + 1]
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return (len(edges) - 1) / float(edges[-1] - edges[0])
 
-    fund = differential_tone(fund_path, "v(ifp)", "v(ifn)", IF_HZ, start, 1)
 
-    # The H3 run is shorter, so it has its own last IF period.
-    h3_names, h3_data = read_table(h3_path)
-    h3_start = float(time_column(h3_names, h3_data)[-1]) - period
-    third = differential_tone(h3_path, "v(ifp)", "v(ifn)", IF_HZ, h3_start, 1)
-    result = [("gain_db", decibels(abs(fund) / EMF_V)), ("hr3_db", decibels(abs(fund) / abs(third)))]
+def steady(path, flo, vdd):
+    """Supply current and worst drift over the last IF period of one run, whose LO must be legal in both windows."""
+    names, data = read_table(path)
+    try:
+        t = time_column(names, data)
+        _, dt = time_grid(t)
+        start = last_windows(t, IF_HZ, WINDOWS)[0]
+        if start < t[0]:
+            raise MeasureError(f"shorter than {WINDOWS} IF periods")
+        final = last_windows(t, IF_HZ, 1)[0]
 
-    window = t >= start - 1e-6 * dt
-    supply = -column(names, data, "i(vdd)")[window].mean()
-    result.append(("idd_ma", supply * 1e3))
+        window = t >= final - 1e-6 * dt
+        supply = -column(names, data, "i(vdd)")[window].mean()
 
-    # Every run must be steady in its window, or its figures mean nothing.
-    worst = 0.0
-    for node in WATCHED:
-        smooth = lo_average(node_values(names, data, node), flo, dt)
-        change = abs(drift(t, smooth, start, float(t[-1]), dt))
-        if change > BAND_V:
-            raise MeasureError(f"{node} drifts {change * 1e3:.1f} mV across the window, so the run is void")
-        worst = max(worst, change)
-    result.append(("drift_mv", worst * 1e3))
+        # A run still moving in its window is void.
+        worst = 0.0
+        for node in WATCHED:
+            smooth = lo_average(node_values(names, data, node), flo, dt)
+            change = abs(drift(t, smooth, final, float(t[-1]), dt))
+            if change > BAND_V:
+                raise MeasureError(f"{node} drifts {change * 1e3:.1f} mV across the last window, so the run is void")
+            worst = max(worst, change)
+        lines = [column(names, data, name) for name in LO]
+        lo_legal_time(t, lines, vdd / 2, start)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return supply, worst
 
-    if startup:
+
+def startup_time(path, flo, vdd):
+    """Last exit of a watched node from the band around its final value, or of the LO from its cycle."""
+    names, data = read_table(path)
+    try:
+        t = time_column(names, data)
+        _, dt = time_grid(t)
+        final = last_windows(t, IF_HZ, 1)[0]
         latest = 0.0
         for node in WATCHED:
             smooth = lo_average(node_values(names, data, node), flo, dt)
-            settled, _ = settle_time(t, smooth, BAND_V, period, dt)
+            try:
+                settled, _ = settle_time(t, smooth, BAND_V, 1 / IF_HZ, dt)
+            except MeasureError as error:
+                raise MeasureError(f"{node} {error}") from None
             latest = max(latest, settled)
         lines = [column(names, data, name) for name in LO]
-        latest = max(latest, lo_legal_time(t, lines, vdd / 2, start))
-        result.append(("settle_us", latest * 1e6))
-    return result
+        latest = max(latest, lo_legal_time(t, lines, vdd / 2, final))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return latest
+
+
+def pair_figures(directory, flo, vdd):
+    """Gain, HR3 and their checks from the plus and minus runs at 120 MHz."""
+    plus_path, minus_path = (os.path.join(directory, name) for name in RUNS)
+    fund, third = split_pair(plus_path, minus_path, "v(ifp)", "v(ifn)", IF_HZ, WINDOWS)
+    rejection = [decibels(abs(a) / abs(b)) for a, b in zip(fund, third)]
+    movement = abs(rejection[-1] - rejection[-2])
+
+    supply_plus, drift_plus = steady(plus_path, flo, vdd)
+    supply_minus, drift_minus = steady(minus_path, flo, vdd)
+    if movement > WINDOW_DB:
+        raise MeasureError(
+            f"HR3 moves {movement:.2f} dB between the last two IF periods "
+            f"({rejection[-2]:.2f} then {rejection[-1]:.2f} dBc), so the run is void"
+        )
+    return [
+        ("gain_db", decibels(abs(fund[-1]) / EMF_V)),
+        ("hr3_db", rejection[-1]),
+        ("hr3_window_db", movement),
+        ("idd_ma", (supply_plus + supply_minus) / 2 * 1e3),
+        ("drift_mv", max(drift_plus, drift_minus) * 1e3),
+    ]
+
+
+def startup_figures(directory, flo, vdd):
+    """Gain, start-up and their checks from the one run at 40 MHz."""
+    path = os.path.join(directory, STARTUP)
+    start = last_windows(read_table(path)[1][:, 0], IF_HZ, 1)[0]
+    fund = differential_tone(path, "v(ifp)", "v(ifn)", IF_HZ, start, 1)
+    supply, drift_worst = steady(path, flo, vdd)
+    return [
+        ("gain_db", decibels(abs(fund) / EMF_V)),
+        ("idd_ma", supply * 1e3),
+        ("drift_mv", drift_worst * 1e3),
+        ("settle_us", startup_time(path, flo, vdd) * 1e6),
+    ]
 
 
 def parse(argv):
@@ -115,12 +184,16 @@ def parse(argv):
 def main(argv=None):
     options = parse(argv)
     try:
-        if not (options.flo > 0 and options.vdd > 0):
-            raise MeasureError("fLO and vdd must be given (SIGNOFF_FLO, SIGNOFF_VDD or --flo, --vdd)")
-        # The 40 MHz run is the long one that carries the start-up figure.
-        startup = options.flo < 60e6
-        values = figures(os.path.join(options.dir, "fund.txt"), os.path.join(options.dir, "h3.txt"),
-                         options.flo, options.vdd, startup)
+        if not options.vdd > 0:
+            raise MeasureError("vdd must be given (SIGNOFF_VDD or --vdd)")
+
+        # A run without the at values (signoff sim --samples) has the deck's default fLO of 120 MHz.
+        given = not np.isnan(options.flo)
+        startup = given and options.flo < 60e6
+        flo = lo_frequency(os.path.join(options.dir, STARTUP if startup else RUNS[0]), options.vdd)
+        if given and abs(flo / options.flo - 1) > 0.01:
+            raise MeasureError(f"the LO runs at {flo / 1e6:.2f} MHz, not at the {options.flo / 1e6:.2f} MHz asked for")
+        values = (startup_figures if startup else pair_figures)(options.dir, flo, options.vdd)
     except (MeasureError, OSError) as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1

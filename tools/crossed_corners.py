@@ -14,7 +14,7 @@ BENCHES = ["tia_loop", "gm_loop", "div_start", "trim_step", "gm_paths", "lo_skew
 
 # The whole channel is run once, at the crossing that the block benches showed
 # to be the hardest (see the table's notes).
-CHANNEL_CORNER = "ss_hot"
+CHANNEL_CORNER = "fs_high"
 
 
 class TableError(Exception):

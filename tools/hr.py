@@ -164,6 +164,19 @@ def coherent_amplitude(t, y, f, start, periods):
     return complex(2 * spectrum[int(round(periods))] / count)
 
 
+def last_windows(t, f, count):
+    """Starts of the last count whole periods of f, the last one ending on the last sample."""
+    if not (isinstance(count, int) and count >= 1):
+        raise MeasureError(f"{count!r} windows: must be a whole number, at least one")
+    t0, dt = time_grid(t)
+    end = t0 + dt * (len(t) - 1)
+    return [end - (count - index) / f for index in range(count)]
+
+
+def print_floor(*columns):
+    return PRINT_RESOLUTION * max(float(np.abs(column).max()) for column in columns)
+
+
 def differential_tone(path, plus, minus, f, start, periods):
     names, data = read_table(path)
     try:
@@ -173,12 +186,52 @@ def differential_tone(path, plus, minus, f, start, periods):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
-    floor = PRINT_RESOLUTION * max(np.abs(positive).max(), np.abs(negative).max())
+    floor = print_floor(positive, negative)
     if not abs(phasor) > floor:
         raise MeasureError(
             f"{path}: no tone at {f:g} Hz in {plus} - {minus} above the print floor ({floor:.1e} V)"
         )
     return phasor
+
+
+def window_tones(path, plus, minus, f, count):
+    """Phasors at f of plus - minus in each of the last count periods, the end time and the print floor."""
+    names, data = read_table(path)
+    try:
+        t = time_column(names, data)
+        difference = column(names, data, plus) - column(names, data, minus)
+        starts = last_windows(t, f, count)
+        phasors = [coherent_amplitude(t, difference, f, start, 1) for start in starts]
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return phasors, float(t[-1]), print_floor(column(names, data, plus), column(names, data, minus))
+
+
+def split_pair(path_plus, path_minus, plus, minus, f, count):
+    """Half sum and half difference of two runs that differ only in the sign of one tone.
+
+    The half difference keeps exactly what follows that tone's sign, so settling and LO products
+    common to both runs cancel in it. Windows are the last count periods of each run, and the
+    two runs must end a whole number of periods apart so that every window sees the same phases.
+    """
+    tones_plus, end_plus, floor_plus = window_tones(path_plus, plus, minus, f, count)
+    tones_minus, end_minus, floor_minus = window_tones(path_minus, plus, minus, f, count)
+    offset = (end_plus - end_minus) * f
+    if abs(offset - round(offset)) > WHOLE * max(1.0, abs(offset)):
+        raise MeasureError(
+            f"{path_plus} ends at {end_plus:.6e} s and {path_minus} at {end_minus:.6e} s, "
+            f"not a whole number of periods of {f:g} Hz apart"
+        )
+
+    floor = max(floor_plus, floor_minus)
+    common = [(a + b) / 2 for a, b in zip(tones_plus, tones_minus)]
+    signed = [(a - b) / 2 for a, b in zip(tones_plus, tones_minus)]
+    for label, phasors in (("common", common), ("sign-following", signed)):
+        if not all(abs(phasor) > floor for phasor in phasors):
+            raise MeasureError(
+                f"{path_plus}, {path_minus}: no {label} tone at {f:g} Hz above the print floor ({floor:.1e} V)"
+            )
+    return common, signed
 
 
 def decibels(ratio):

@@ -79,6 +79,26 @@ def steady_run(path):
     })
 
 
+def pair_runs(directory, fundamental, third, ramp=0.0, stop=6e-7, third_phase=-1.1):
+    """Two runs whose 3 fLO + fIF tones have opposite signs, under a ramp and LO products common to both.
+
+    ramp is the change of the differential IF over one IF period (V).
+    """
+    Path(directory).mkdir(parents=True, exist_ok=True)
+    t = grid(stop)
+    common = COMMON + cosine(t, 125e6, 0.01)
+    shared = cosine(t, FIF, fundamental, 0.7) + ramp * FIF * t + cosine(t, 120e6, 0.05) + 0.02
+    paths = []
+    for sign, name in ((1, "plus.txt"), (-1, "minus.txt")):
+        differential = shared + sign * cosine(t, FIF, third, third_phase)
+        paths.append(write_table(Path(directory) / name, {
+            "time": t,
+            "v(ifp)": common + differential / 2,
+            "v(ifn)": common - differential / 2,
+        }))
+    return paths
+
+
 def main(directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
@@ -87,6 +107,7 @@ def main(directory):
     if_run(directory / "h3_60db.txt", TONE / 1000, phase=2.5)
     settle_run(directory / "settle.txt")
     steady_run(directory / "steady.txt")
+    pair_runs(directory, TONE, 2e-4, ramp=1e-3)
 
 
 if __name__ == "__main__":
