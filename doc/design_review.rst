@@ -41,9 +41,9 @@ which hold.
      - breaks CI
      - 0.6 us runs at 120 MHz, one 2.5 us run at 40 MHz for start-up, one
        fundamental run shared by model_agree, faults on short benches.
-     - .ci/run prints its wall time; the README gives the CPU time of one
-       120 MHz channel run, about 10 CPU-minutes, which misses the 2-minute
-       budget and is on the pending list
+     - .ci/run prints its wall time and make test its CPU time; the README
+       gives the CPU time of one HR3 figure at 120 MHz, which misses its
+       budget (R15) and is on the pending list
      - yes
    * - R3
      - hr3_cal can pass with no mismatch drawn, because a block run through
@@ -156,7 +156,10 @@ findings continue the table above.
        steering switch was 0.42/0.15, so a slice's RC grew with its weight,
        and the two lowest slices used narrow devices with other thresholds.
      - breaks the search and the model
-     - TRIM_FIX
+     - Every slice is 2^k copies of one base cell of 1/80 of a unit with its
+       own steering switches, so every bit has the same RC and threshold. In
+       the drawn core each copy is a local tile, so a slice's internal wiring
+       grows with its copies.
      - trim_step prints each bit's complex step at fLO, 3 fLO and 5 fLO and
        every carry at 3 fLO; rows trim_carry_min, trim_carry_max and
        trim_quad at every corner and both fLO
@@ -167,8 +170,13 @@ findings continue the table above.
        removed. The H3 run had no drift check, and at 40 MHz it was read
        1.9 us before the fundamental.
      - every calibrated transistor figure rests on it
-     - SETTLE_FIX
-     - SETTLE_TEST
+     - Both runs start from the operating point and carry the fundamental
+       at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite
+       signs. Half their difference is the H3 response and half their sum
+       the fundamental, from the same windows. The runs use trtol=1.
+     - channel prints hr3_window_db, the change between the last two IF
+       periods, and voids a run that moves more than 0.5 dB; a pytest case
+       reads a 0.2 mV H3 tone under a 1 mV ramp within 0.5 dB
      - yes
    * - R14
      - No numerical floor was known for the HR3 figure. At 58 dBc the IF
@@ -176,13 +184,16 @@ findings continue the table above.
      - would decide figures between 42 and 60 dBc
      - One recorded comparison of the mended bench against reltol 1e-4, the
        floor kept 10 dB under the smallest H3 that a row judges.
-     - FLOOR_RUN
+     - make floor reruns the tt 120 MHz deck at reltol 1e-4; the README
+       quotes the floor
      - yes
    * - R15
      - One channel figure cost 12 to 15 CPU-minutes. Device evaluation is 77%
        of it, and KLU, bypass and a larger step limit did not help.
      - breaks CI's limit on a machine of two cores
-     - COST_FIX
+     - Runs from the operating point, 0.5 us each, two transients a figure.
+       trtol=1 doubles the cost, so a figure costs about 20 CPU-minutes,
+       which stays on the pending list.
      - make cpu prints the CPU time of one HR3 figure and of the whole
        make test; both are in the README
      - yes

@@ -27,7 +27,7 @@ def test_a_missed_row_and_a_failed_run_are_listed():
     text, failures = markdown(results, "now")
     assert len(failures) == 2
     assert "41.2" in failures[0] and "ff_cold" in failures[1]
-    assert "None." not in text
+    assert "## Failures\n\nNone." not in text
 
 
 def test_empty_table_fails():
@@ -44,3 +44,11 @@ def test_garbled_row_fails():
 def test_other_header_fails():
     with pytest.raises(TableError):
         table_rows(TABLE.replace("| Row | Limit |", "| Name | Bound |"), "table.md")
+
+
+def test_a_row_not_measured_is_no_failure():
+    rows = table_rows(TABLE.replace("| 41.2 | deg | ss_hot | 41.2 | 41.2 | missed on the schematic |",
+                                    "|  | deg |  |  |  | not measured |"), "table.md")
+    text, failures = markdown([("channel", "fs_high", rows, "", [])], "now")
+    assert failures == []
+    assert "## Not measured\n\n- channel at fs_high: Common-mode loop phase margin" in text

@@ -81,12 +81,17 @@ def markdown(results, started):
         "|---|---|---|---|---|---|---|",
     ]
     failures = []
+    unmeasured = []
     for bench, corner, rows, error, _ in results:
         if rows is None:
             out.append(f"| {bench} | {corner} | (run failed) | | | | {error.replace('|', '/')} |")
             failures.append(f"{bench} at {corner}: the run failed ({error})")
             continue
         for row in rows:
+            # start-up is judged at 40 MHz, which the channel's crossed run leaves out
+            if row["Status"].startswith("not measured"):
+                unmeasured.append(f"{bench} at {corner}: {row['Row']}")
+                continue
             out.append(f"| {bench} | {corner} | {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Status']} |")
             if not row["Status"].startswith("met"):
                 failures.append(f"{bench} at {corner}: {row['Row']} {row['Worst']} {row['Unit']} ({row['Status']})")
@@ -97,6 +102,8 @@ def markdown(results, started):
             continue
         for line in figures:
             out.append(f"- {line}")
+    out += ["", "## Not measured", ""]
+    out += [f"- {line}" for line in unmeasured] or ["None."]
     out += ["", "## Failures", ""]
     out += [f"- {line}" for line in failures] or ["None."]
     return "\n".join(out) + "\n", failures

@@ -17,36 +17,55 @@ DRUHM is the I channel of a self-calibrating harmonic-rejection downconverter fo
  clk8 (8 fLO) ──► lo_div8: buffer, 4 TSPC Johnson stages, 8 equal drivers ──► lo0..lo7
 ```
 
-The calibration logic, the behavioural model and the drawn transconductor core are not built yet. They are listed, with every other open item, in `signoff/pending`.
+Every subcircuit carries the prefix `druhm_`. The transistors of the transconductor array form the leaf `druhm_gm_core`, which is drawn in Magic by `layout/druhm_gm_core.tcl` and simulated in every channel bench from its extraction (capacitance only). The MIM capacitors and poly resistors of the units stay in the schematic level `druhm_gm_array` above it, and the other four blocks are schematics. The calibration logic and the behavioural model are not built yet. They are listed, with every other open item, in `signoff/pending`.
 
 ## Results
 
-Schematic simulations in ngspice with the kit's models, from `signoff run signoff/druhm.toml` on this revision (its `build/signoff/druhm/spec/table.md`), with no layout extracted. Trim codes are at 32 (nominal), with no mismatch. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source.
+Figures from `make test` on a clean clone of revision 4092917 (`.ci/run`, exit 0, 1606 s on eight cores), read from its `build/signoff/druhm/spec/table.md` and `build/signoff/druhm_gm_core/spec/values.csv`. They are schematic simulations in ngspice with the kit's models, except `druhm_gm_core`, which is its extracted layout. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source.
 
 | Row | Limit | Worst | Range over corners | Where worst |
 |---|---|---|---|---|
-| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 57.7 dBc | 57.7 | tt |
-| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 57.7 dBc | 57.7 to 59.7 | tt |
-| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 20.3 dB | 16.5 to 20.3 | ss, 40 MHz |
-| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.34 mA | 4.34 | tt |
-| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.27 us | 0.14 to 0.27 | ff |
-| Op-amp differential loop phase margin | at least 55 deg | 66.1 deg | 66.1 to 80.7 | ff |
-| CMFB loop phase margin | at least 45 deg | 60.2 deg | 60.2 to 63.0 | ff |
+| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt |
+| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.9 | ff |
+| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz |
+| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt |
+| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff |
+| Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff |
+| CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 |
-| Transconductor self-bias loop phase margin (the project's own row) | at least 45 deg | 65.3 deg | 65.3 to 66.6 | ff |
+| Transconductor self-bias loop phase margin (own row) | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
+| Trim carry, in-phase step at 3 fLO, every carry of both paths (own row) | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
+| Trim carry, quadrature part at 3 fLO (own row) | at most 0.25% | 0.15% | 0.04 to 0.15 | tt, 120 MHz |
+| Trim reach, null codes from the nearer end, no mismatch (own row) | at least 8 codes | 30.0 | 30.0 to 30.2 | ff |
+| Trim reach, every one of 30 mismatch seeds at tt (own row) | at least 8 codes | 26.1 | 26.1 to 31.1 | seed 29 |
+| Path gain per unit against path A at 3 fLO, sigma of 30 seeds (own row) | at most 1% | 0.78% | 0.66 to 0.78 | path C |
+| LO edge against lo0's rise, sigma of 30 seeds (own rows, 15 edges) | at most 8.8 ps | 7.2 ps | 4.5 to 7.2 | lo3 falling |
+| Quad timing against quad A at 3 fLO, sigma of 30 seeds (own rows) | at most 4.4 ps | 3.9 ps | 3.1 to 3.9 | quad B |
+| Drawn core, gain per unit of paths B and C against A at 3 fLO (own row, extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
+| Drawn core, phase of paths B and C against A at 3 fLO (own row, extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). HR3 at 40 MHz reads 54.3 to 56.6 dBc, which no row judges. The remaining rows of the specification (calibrated HR3, the model, the logic) are not measured yet, and the run lists them as open.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, and matches its schematic in LVS (204 devices, 28 ports). The run's verdicts are SIGNOFF OPEN for `druhm` (every failure is a row of the model or the logic, on the pending list) and SIGNOFF PASS for `druhm_gm_core`. Both planted faults of `druhm` and the layout fault of `druhm_gm_core` were caught. The rows of the model and the logic are not measured yet.
 
-One 120 MHz channel run is two transients of 0.6 us and took about 10 CPU-minutes at tt (5.2 for the fundamental, 4.6 for the H3 tone, seven simulations sharing eight cores). That is five times the 2 CPU-minutes budgeted in the plan. The whole sign-off run took 13 minutes on eight cores.
+Mismatch under the trim is printed by stretch rows and is on the pending list: the in-phase step of bits 3 to 5 spreads with a sigma of 0.06 to 0.17%, and the carry from 31 to 32 with 0.12 to 0.15%, against the 0.05% that would keep three sigma inside the step window.
+
+The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point and 0.5 us long, and must agree within 0.5 dB between the last two IF periods (in the run above they moved by 0.015 to 0.13 dB). Its numerical floor, the movement of the H3 phasor when the same deck is run at reltol 1e-4 (`make floor`), was 97.3 dBc under the fundamental at tt, 120 MHz, on the first drawn core before its trim tiles were redrawn. The 40 MHz run carries the gain and the start-up, and no row judges an HR3 there, so it is not measured.
+
+One HR3 figure at tt, 120 MHz costs about 20 CPU-minutes (19.7 in a `signoff sim` of that corner on the first drawn core), against a budget of 5, because the pair needs trtol=1 for the floor and the window agreement. The whole `make test` above took 137.4 CPU-minutes, against 100 planned and 150 allowed. Both are on the pending list.
+
+The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. Every block row was met at every crossing; the trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the channel bench at the typical corner and prints its figures |
-| `make test` | runs the pytest tests of the measurement tools, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the transconductor core, extracts it and merges its parallel fingers (`build/layout/`) |
+| `make test` | builds the layout, runs the pytest tests of the tools, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and its own CPU time |
+| `make cpu` | runs one HR3 figure at tt, 120 MHz, and prints its CPU time and that of the last `make test` |
+| `make floor` | reruns that figure at reltol 1e-4 and prints the numerical floor of HR3 |
+| `make crossed` | runs each block's shortest bench at the crossed corners and the channel at the worst one, into `doc/crossed-corners.md` |
 
-`make sim CORNER=ss` runs another corner. Both need ngspice and the SKY130 kit under `PDK_ROOT`.
+`make sim CORNER=ss` runs another corner. They need ngspice, Magic, KLayout and the SKY130 kit under `PDK_ROOT`.
 
 `signoff` is a required tool. It runs the benches at the corners of the locked limits and judges every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off while one is.
 
@@ -54,11 +73,12 @@ One 120 MHz channel run is two transients of 0.6 us and took about 10 CPU-minute
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and `druhm_i.spice`, the top level with estimated wire loads |
+| `cells/` | one SPICE subcircuit a block, `druhm_gm_array.spice`, the passives above the drawn core, and `druhm_i.spice`, the top level with estimated wire loads |
+| `layout/` | the Magic script of the drawn core and the script of its picture |
 | `benches/` | ngspice decks, each printing its figures as `name = value` |
-| `tools/` | measurement scripts: coherent-FFT gain and HR (`hr.py`), settling (`settle.py`), the channel bench's figures (`channel_post.py`) |
-| `tests/` | pytest tests of the tools, their generated cases in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `tools/` | measurement scripts: coherent-FFT gain and HR (`hr.py`), settling (`settle.py`), the channel bench's figures (`channel_post.py`), the numerical floor (`floor.py`), the trim reach (`trim_reach.py`), the finger merge of the extraction (`merge_fingers.py`) and the crossed-corner table (`crossed_corners.py`) |
+| `tests/` | pytest tests of the tools, their generated cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`druhm.toml` for the channel, `druhm_gm_core.toml` for the drawn core, `crossed/` for the crossed corners), the locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the crossed-corner table and a picture of the drawn core |
 
 The measurement tools use numpy and pytest. The specification names scipy too, but nothing here needs it, so it is not installed.

@@ -57,6 +57,18 @@ leaves 150 instances. The core's own sign-off checks that netlist against the
 schematic, and its match rows gave the same figures on it as on Magic's flat
 netlist to the printed digit.
 
+## The HR3 measurement
+
+At 58 dBc the H3 response is a 0.2 mV tone on nodes near 0.26 V, so the channel bench measures it in a way that cancels whatever does not follow the tone. Both 120 MHz runs start from the operating point and last 0.5 us, 0.1 us to settle and two IF periods. Each carries the fundamental at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite signs in the two runs. Half their difference is the H3 response alone and half their sum is the fundamental, so settling, LO products and drift common to both runs drop out, and both figures come from the same windows and checks. The fundamental sits below the LO on purpose, because at fLO + IF its third-order product with the H3 tone would land on fLO - IF and convert to the IF with full gain. In a one-off comparison on the schematic core at tt, 120 MHz, before the core was drawn (signoff sim of the pair against separate fundamental and H3 runs), the pair read 57.84 dBc against 57.92 dBc. The bench prints the HR3 change between the last two IF periods and voids a run that moves more than 0.5 dB, or whose bias nodes drift more than 10 mV, or whose LO is illegal in either window. Both runs use trtol=1. With the default, the LO edges wander by picoseconds from period to period, HR3 moved 1.1 dB between windows at ss, and the floor against reltol 1e-4 was only 62.6 dBc. The 40 MHz run is a single 2.5 us run from the supply ramp that gives the gain, the supply current and the start-up.
+
+## Nominal HR3 and gain on the drawn core
+
+The first cut read 57.7 to 59.7 dBc at 120 MHz with the schematic array. With the trim banks rebuilt and the core extracted, the same rows read 47.6 to 47.9 dBc (sign-off run of revision 4092917), still well above 32 and 38 dBc. The unit's output impedance at 2 fLO + IF, through which the virtual-ground products fold back (R5), fell from 15.2 kohm to 10.5 kohm with the new banks' junctions and to 5.0 kohm with the core's wiring (gm_paths at tt, 120 MHz, magnitude; its real part stays near 28 kohm). The trim reaches this residual with 26 codes to spare on the worst of 30 mismatch seeds (trim_reach). Conversion gain fell by about 1.5 dB for the same reasons and reads 15.0 dB at ff, 120 MHz, 1 dB inside the specification's 14 dB.
+
+## Crossed corners
+
+Beside the three locked corners, each block's shortest bench runs at the crossings the specification's ranges allow (make crossed, table in doc/crossed-corners.md): slow process at 85 C, fast process at -40 C and 1.62 V, sf and fs at both supply ends, and the passives opposite the transistors. On the first drawn core the trim_step rows failed at fs (carry up to 1.11% and quadrature 0.31% at 1.98 V) and at ff, -40 C, 1.62 V (carry 0.654%), from the fixed wiring on the small slices' internal nodes. After the slices were redrawn as local tiles every block row holds at every crossing, with the trim quadrature at fs, 1.98 V (0.249%) and the largest carry at ff, -40 C (0.649%) at their limits. Those two cases are covered by make crossed only, because the locked corners stay as they are. The IF pole of the TIA, which no row judges, falls to 13.2 MHz where the resistors are high and hot (tia_loop at ss 85 C and at ff with high R and C) and to 14.7 MHz at the locked ss corner, under the 15 to 25 MHz of the budget, which costs about 0.3 dB more gain at 5 MHz than the nominal 18.6 MHz pole.
+
 ## Operating point at ss, 1.62 V, -40 C
 
 Values at 0.45 us of a channel run at fLO 120 MHz with the RF source silent, read from the transient (not from .op, since a failed operating point silently turns into a transient one). The margin is Vds - Vdsat, and the overdrive is Vgs - Vth. The virtual grounds and the IF outputs sit at 0.247 V, the unit drains at 0.410 V, the shared nfet gate node at 0.750 V and the pfet gate nodes at 0.410 V.
@@ -116,3 +128,8 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 | Bank B's two slices differ in width, which moved the units off the centre | 45 against 44 copies | The narrower slice is padded |
 | Magic extracts every gate finger as its own device, 2064 in the core, five times the device count of the whole channel | Trim copies must be separate 0.42 um fingers for the kit's corner shift | Parallel fingers with the same nets and size merged into one instance with m = mult = count, 150 instances |
 | On the first drawn core the low trim bits lagged more than the high ones, so the carry from 31 to 32 reached 1.11% and its quadrature part 0.31% at 3 fLO at the crossing fs, 1.98 V (trim_step on the extracted core) | Each slice's internal nodes had about 4.6 fF of wiring that did not grow with its copies, because every pfet drain crossed a whole routing channel to its nfet | Every copy drawn as a local tile row with its own switches, 1.03 to 1.24 fF a copy, 0.48% and 0.25% there |
+| The H3 figure moved up to 3.5 dB between IF periods and up to 6 dB when a linear drift was removed | The H3 run started from a supply ramp, had no drift check and was read at another time than the fundamental at 40 MHz | The plus and minus runs from the operating point described above |
+| A pair with one run from the supply ramp and one from the operating point read 7.7 dB of false HR3 | The divider started in another LO phase in each | Both runs of a pair start from the operating point |
+| HR3 moved 1.1 dB between windows at ss and the floor was 62.6 dBc; at ff the LO settled numerically only after 0.125 us | With the default trtol the LO edge times wander by picoseconds | trtol=1 in both runs; gear integration and trtol=3 did not cure it |
+| A clock source without breakpoints left the H3 tone unreadable | The LO edges jittered | Back to the pulse source |
+| make test recorded zero CPU time | times in a pipe runs in a subshell with no children | Written straight to a file |
