@@ -6,7 +6,7 @@ These notes record why the first-cut circuits look the way they do, and every de
 
 The unit is a pseudo-differential pair of inverters without a current header. The nfet (16/0.5) takes its gate bias from vbn, the gate of the 8/0.5 bias diode, through 3.6 kohm on a gate node shared by every unit of the same polarity, so each nfet carries twice the 20 uA reference. The RF reaches that node through 10 pF. Each pfet (32/0.5) gets the RF through its own 1 pF and its drain's DC level through 200 kohm, so the pfet settles to whatever Vsg carries the nfet's current. The stack therefore needs only Vgs(n) plus a saturated nfet drain from the supply.
 
-That self-bias is a feedback loop with a gain of about 45, and its two poles (the drain with its 2 pF output capacitor, and the gate node with 200 kohm) both sit near 1 MHz. The 200 kohm is therefore split into 150 kohm on the drain side and 50 kohm on the gate side, with 0.3 pF across the 150 kohm. That puts a zero near 3.5 MHz in the loop and gives 65 to 67 deg of phase margin (gm_loop bench at tt, ss and ff). At RF the 50 kohm keeps the lead capacitor off the drain, which still shows 25 to 27 kohm of output resistance at 2 fLO + IF (gm_paths).
+That self-bias is a feedback loop with a gain of about 45, and its two poles (the drain with its 2 pF output capacitor, and the gate node with 200 kohm) both sit near 1 MHz. The 200 kohm is therefore split into 150 kohm on the drain side and 50 kohm on the gate side, with 0.3 pF across the 150 kohm. That puts a zero near 3.5 MHz in the loop and gives 61.6 to 62.5 deg of phase margin with the drawn core (gm_loop at tt, ss and ff in the sign-off run of revision 4092917). At RF the 50 kohm keeps the lead capacitor off the drain, which still shows 27.7 to 30.3 kohm of output resistance at 2 fLO + IF in the same run (gm_paths).
 
 Every impedance that sets a path's gain or phase is part of the unit: the pfet coupling capacitor, the 200 kohm feedback resistor, the 2 pF output coupling capacitor, and the devices' own capacitance. Path A has five units, path B seven and path C five, so the three paths scale exactly. The 45 deg path carries a 7/5 copy of the trim bank, wired at code 32, which gives it the same share of slice current, gate load and switch junctions as the trimmed paths.
 
