@@ -50,7 +50,7 @@ Mismatch under the trim is printed by stretch rows and is on the pending list: t
 
 The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point and 0.5 us long, and must agree within 0.5 dB between the last two IF periods (in the run above they moved by 0.015 to 0.13 dB). Its numerical floor, the movement of the H3 phasor when the same deck is run at reltol 1e-4 (`make floor`), was 97.3 dBc under the fundamental at tt, 120 MHz, on the first drawn core before its trim tiles were redrawn. The 40 MHz run carries the gain and the start-up, and no row judges an HR3 there, so it is not measured.
 
-One HR3 figure at tt, 120 MHz costs about 20 CPU-minutes (19.7 in a `signoff sim` of that corner on the first drawn core), against a budget of 5, because the pair needs trtol=1 for the floor and the window agreement. The whole `make test` above took 137.4 CPU-minutes, against 100 planned and 150 allowed. Both are on the pending list.
+One HR3 figure at tt, 120 MHz costs about 20 CPU-minutes (19.7 in a `signoff sim` of that corner on the first drawn core), against a budget of 5, because the pair needs trtol=1 for the floor and the window agreement. The whole `make test` above took 137.4 CPU-minutes, and 123.9 in a second clean-clone run of revision 67d46c5 with the same figures, against 100 planned and 150 allowed. Both are on the pending list.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 
