@@ -1,6 +1,7 @@
 # DRUHM I channel
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -12,7 +13,7 @@ FLOOR_DIR := build/floor
 # then system. times must not run in a pipe, whose subshell has no children.
 CPU_MINUTES := awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += 60 * part[1] + part[2] } printf "%.1f", total / 60 }'
 
-.PHONY: sim test layout pytest signoff pending cpu floor crossed clean
+.PHONY: sim test layout pytest signoff pending cpu floor crossed model-params datasheet plots clean
 
 sim:
 	signoff sim signoff/druhm.toml channel --corner $(CORNER)
@@ -95,6 +96,27 @@ floor:
 # Block benches at the crossed corners, outside CI; the table goes to doc/.
 crossed:
 	$(PYTHON) tools/crossed_corners.py --channel
+
+# Each corner's nominal model parameters for cal_bench, generated into
+# tests/cases/model_params/ and committed with this target as their source.
+model-params: layout
+	$(PYTHON) tools/corner_params.py
+
+# The datasheet and its plots from the last make test. RUN_NAME names that run
+# in the datasheet and in each plot's footer. The plots need matplotlib, which
+# the test does not install, and gain-hr3-flo runs five parameter decks.
+RUN_NAME ?= make test in this work tree
+SPEC := build/signoff/druhm/spec
+MODEL_RUN := $(SPEC)/model_cal/tt_flo_120000000.0
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run-name "$(RUN_NAME)" -o doc/datasheet.md
+
+plots:
+	$(PYTHON) tools/plots.py if-spectrum $(SPEC)/channel/tt_flo_120000000.0 --source "$(RUN_NAME)" -o doc/if_spectrum.png
+	$(PYTHON) tools/plots.py hr3-codes $(MODEL_RUN)/nominal.txt --source "$(RUN_NAME)" -o doc/hr3_codes.png
+	$(PYTHON) tools/plots.py hr3-seeds --run "40 MHz=$(SPEC)/model_cal/tt_flo_40000000.0" --run "120 MHz=$(MODEL_RUN)" --source "$(RUN_NAME)" -o doc/hr3_seeds.png
+	$(PYTHON) tools/plots.py gain-hr3-flo --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice --values $(SPEC)/values.csv --source "$(RUN_NAME)" -o doc/gain_hr3_flo.png
 
 clean:
 	rm -rf build spec

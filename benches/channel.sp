@@ -20,18 +20,37 @@
 .param amph = {ramp ? 0 : amp}
 .param tstop = {ramp ? 2.5e-6 : 0.5e-6}
 
-* The control section cannot read a .param, so this source carries the
-* start-up flag into it.
+* The control section cannot read a .param, so these sources carry the
+* start-up flag and the step control into it. A bench that reuses this deck
+* for HR3 of 45 dBc or less may set precise to 0.
+.param precise = 1
 vflag flag 0 {ramp}
 rflag flag 0 1meg
+vprecise precise 0 {precise}
+rprecise precise 0 1meg
 
 * supply, with a 20 ns ramp in the start-up run
 vdd vdd 0 pwl(0 {vstart} 20n {vdd})
 
-* bench bias current and trim code 32
+* bench bias current
 vbench vbench 0 pwl(0 {vstart} 20n {vdd})
 ibias vbench ibias 20u
-vcode vcode 0 pwl(0 {vstart} 20n {vdd})
+
+* trim codes, 32 unless a bench that reuses this deck sets them
+.param c0 = 32
+.param c90 = 32
+vc0_0 c0_0 0 pwl(0 {vstart*(floor(c0/1) - 2*floor(c0/2))} 20n {vdd*(floor(c0/1) - 2*floor(c0/2))})
+vc0_1 c0_1 0 pwl(0 {vstart*(floor(c0/2) - 2*floor(c0/4))} 20n {vdd*(floor(c0/2) - 2*floor(c0/4))})
+vc0_2 c0_2 0 pwl(0 {vstart*(floor(c0/4) - 2*floor(c0/8))} 20n {vdd*(floor(c0/4) - 2*floor(c0/8))})
+vc0_3 c0_3 0 pwl(0 {vstart*(floor(c0/8) - 2*floor(c0/16))} 20n {vdd*(floor(c0/8) - 2*floor(c0/16))})
+vc0_4 c0_4 0 pwl(0 {vstart*(floor(c0/16) - 2*floor(c0/32))} 20n {vdd*(floor(c0/16) - 2*floor(c0/32))})
+vc0_5 c0_5 0 pwl(0 {vstart*(floor(c0/32) - 2*floor(c0/64))} 20n {vdd*(floor(c0/32) - 2*floor(c0/64))})
+vc90_0 c90_0 0 pwl(0 {vstart*(floor(c90/1) - 2*floor(c90/2))} 20n {vdd*(floor(c90/1) - 2*floor(c90/2))})
+vc90_1 c90_1 0 pwl(0 {vstart*(floor(c90/2) - 2*floor(c90/4))} 20n {vdd*(floor(c90/2) - 2*floor(c90/4))})
+vc90_2 c90_2 0 pwl(0 {vstart*(floor(c90/4) - 2*floor(c90/8))} 20n {vdd*(floor(c90/4) - 2*floor(c90/8))})
+vc90_3 c90_3 0 pwl(0 {vstart*(floor(c90/8) - 2*floor(c90/16))} 20n {vdd*(floor(c90/8) - 2*floor(c90/16))})
+vc90_4 c90_4 0 pwl(0 {vstart*(floor(c90/16) - 2*floor(c90/32))} 20n {vdd*(floor(c90/16) - 2*floor(c90/32))})
+vc90_5 c90_5 0 pwl(0 {vstart*(floor(c90/32) - 2*floor(c90/64))} 20n {vdd*(floor(c90/32) - 2*floor(c90/64))})
 
 * clock at 8 fLO through 50 ohm, 50 ps edges
 vclk clks 0 pulse(0 {vdd} 0 50p 50p {0.5/(8*flo) - 50p} {1/(8*flo)})
@@ -48,7 +67,8 @@ vrfn1 rfsn 0 sin(0 {-amp} {flo - fif})
 vrfn3 rfsn2 rfsn sin(0 {-hsign*amph} {3*flo + fif})
 rrfn rfsn2 rfn 50
 
-xdut rfp rfn clk8 ibias 0 0 0 0 0 vcode 0 0 0 0 0 vcode ifp ifn vdd 0 druhm_i
+xdut rfp rfn clk8 ibias c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c90_0 c90_1 c90_2 c90_3 c90_4 c90_5
++ ifp ifn vdd 0 druhm_i
 
 * ADC input
 cadp ifp 0 2p
@@ -63,7 +83,7 @@ radn ifn 0 20k
 .tran 0.1n {tstop}
 .save v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan)
-+ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag)
++ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag) v(precise)
 
 .control
 set wr_singlescale
@@ -73,6 +93,11 @@ option numdgt=9
 op
 let startup = flag
 set startup = "$&startup"
+let precise = precise
+set precise = "$&precise"
+if $precise = 0
+  option trtol=7
+end
 
 if $startup
 * A 10 mV band and the gain need no picosecond LO edges, so the start-up run

@@ -32,9 +32,12 @@ which hold.
      - 100 mV cal tone, 14-bit bench ADC AC-coupled at 20 kHz, 41.29 MHz
        sampling (31 IF cycles in 256 samples). The model rounds as the ADC
        does and draws an IF offset per seed.
-     - cal_bench case at the lowest gain with the optimum at 60 dBc ends
-       within one code of it; model_cal at ff
-     - no
+     - cal_bench cases at a conversion gain of 14 dB, each with three noise
+       seeds and a 2 mV offset, must end within one code of the exhaustive
+       optimum: the null half a code off on both axes (67.5 dBc at the best
+       pair) and, with the trim steps scaled by 2.4 so that the best pair
+       sits near 60 dBc, the harder grid; model_cal at every corner
+     - yes
    * - R2
      - 1.5 us channel runs at 960 MHz take 5 to 9 CPU-minutes each, and CI
        cannot finish in 30 minutes.
@@ -52,9 +55,12 @@ which hold.
      - model_cal sets MC_MM_SWITCH=1 after the header with fixed seeds,
        prints the sigmas and fails on zero. seed_cal reads the seed's own
        values from the whole netlist.
-     - a pytest case that feeds a zero-sigma run and must fail; the
-       model_cal log
-     - no
+     - tests/test_model_cal.py feeds a mismatch run that drew nothing and
+       must fail; model_cal prints the sigmas of the path gains, the LO
+       edges and the IF offset, and its ten mismatch runs put the ngspice
+       seed ahead of the header, since ngspice keeps the first seed option
+       it reads
+     - yes
    * - R4
      - A settle time taken against the end of a 1.5 us run can never exceed
        2 us, and the AC-coupled gm bias never shows in the IF CM.
@@ -63,8 +69,9 @@ which hold.
        period, settle time is the last exit from the 10 mV band, gm bias
        nodes included. The 120 MHz runs void themselves if a node still
        drifts in the window.
-     - the startup row; a planted slow coupling network must fail it
-     - row yes, fault no
+     - the startup row; the planted fault gm_slow_bias (the pfet gate's
+       1 pF coupling capacitor drawn 100 pF) must fail it
+     - yes
    * - R5
      - The 2 fLO products on the shared virtual ground return through every
        unit's output resistance and fold to the IF (43 dBc at 40 MHz with
@@ -73,9 +80,10 @@ which hold.
      - C_x of 40 pF across vxp and vxn plus 10 pF a side to ground, with
        24 ohm between C_x and the op-amp's summing node to keep the loop
        stable. The model must carry the term.
-     - gm_paths prints the unit impedance at 2 fLO + IF; the channel's
-       nominal HR3 at 40 and 120 MHz; model_err at 40 MHz
-     - bench yes, model no
+     - gm_paths prints the unit impedance at 2 fLO + IF; the model carries
+       the term from Z_x and the paths' output admittances; model_err at
+       40 and 120 MHz
+     - yes
    * - R6
      - The 45 deg quad's larger switches load lo1 and lo5 by 1.4 times, 10 to
        15 ps late at ss, and Q2 has a smaller fan-out than the other stages.
@@ -99,8 +107,10 @@ which hold.
      - calibration lost
      - Level-sensitive cal_en, start at reset release when high, abort on a
        fall keeping the best codes with done low, 128-measurement bound.
-     - cal_bench cases: toggled, held, pulsed, reset mid-search
-     - no
+     - cal_bench cases: toggled, held, pulsed, released mid-search after 1,
+       5 and 12 measurements, reset mid-search and after done, cal_en high
+       through reset release
+     - yes
    * - R9
      - A self-biased inverter under a current header needs Vgs(n) + Vsg(p) +
        Vsd(header) from 1.62 V at ss, -40 C. pfet_01v8 alone needs 1.1 V
@@ -118,8 +128,9 @@ which hold.
      - calibration lost
      - done clears when cal_en falls, every rise of cal_en starts a fresh
        search, and the user waits for done low before raising cal_en again.
-     - cal_bench case with two searches and no reset between them
-     - no
+     - cal_bench case with two searches and no reset between them; the
+       planted fault cal_done_sticky must fail cal_bench
+     - yes
    * - R11
      - Each unit's pfet self-bias loop has a gain of about 45 with its drain
        pole (2 pF output capacitor) and its gate pole (200 kohm) both near
@@ -204,7 +215,42 @@ findings continue the table above.
        there against r_u of 25 kohm, so the admittance is 1.8 times its real
        part, and gm_paths measured r_u with ideal sources.
      - about 0.5 dB of model_err
-     - The model takes the admittance from the extracted array with the
-       quad switches attached.
-     - model_err at 40 and 120 MHz, with the model
-     - no
+     - The model takes the admittance from the extracted array with a quad
+       held off on each path node and the channel's wire loads
+       (benches/model_params.sp).
+     - model_err at 40 and 120 MHz
+     - yes
+
+Review of the model
+-------------------
+
+The model was read against the channel on transistors once both existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R17
+     - Near the null the model misses an H3 residual of about 0.3% of the
+       fundamental: at code 32, tt, 120 MHz it gives 69.9 dBc where the
+       channel reads 47.7 dBc. Its search then picks codes near 32, and
+       the channel reads 46.1 to 48.5 dBc there for two seeds, against the
+       model's 67 to 72 dBc. Far from the null (33.9 to 37.9 dBc) the two
+       agree within 1.9 dB, and the trim steps within 5%.
+     - hr3_seed met by 0.1 dB; calibration gains nothing on transistors
+     - None yet. The first-order virtual-ground term is of the right size
+       but of the wrong phase: 100 fF added to each path node moved the
+       transistor residual 2.5 times as far as the model predicts and
+       62 deg away. Cross-coupling through the RF input is 2% of each
+       path's own admittance. The LO edges of the channel run agree with
+       the parameter deck's within 6 ps as far as the run's 0.1 ns output
+       grid shows, where about 11 ps on one quad would be needed.
+     - seed_cal prints the model's prediction beside the transistor figure;
+       model_agree; on the pending list as model_residual
+     - yes

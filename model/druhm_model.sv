@@ -1,0 +1,474 @@
+// Behavioural model of the DRUHM I channel, with the bench ADC on its output
+module druhm_model
+  import druhm_model_complex::*;
+(
+  input  logic               clk_adc,
+  input  logic        [5:0]  c0,
+  input  logic        [5:0]  c90,
+  output logic signed [13:0] adc
+);
+
+  localparam int PATH_A = 0;
+  localparam int PATH_B = 1;
+  localparam int PATH_C = 2;
+  localparam int BITS = 6;
+  localparam int CODES = 64;
+  localparam int CODE_NOMINAL = 32;
+  // c_P[n] is used from n = m - K = -9 up to n = q - m = 7
+  localparam int SPAN = 9;
+  localparam int TONE_HARMONIC = 3;
+
+  // parameter file
+  real      flo;
+  complex_t gain[0:2][1:5];
+  complex_t bit_step[0:2][0:BITS-1][1:5];
+  real      lo_rise[0:7];
+  real      lo_fall[0:7];
+  complex_t y_out[0:2][-3:3];
+  complex_t z_x[-4:4];
+  complex_t zt;
+  real      tone_v;
+  real      offset_v;
+  real      noise_v;
+
+  // knobs, reset by every load
+  real      path_delay[0:2];
+  complex_t path_factor[0:2][1:5];
+  real      step_factor[0:2];
+  real      zt_factor;
+
+  // kept by update
+  complex_t lo_coef[0:2][-SPAN:SPAN];
+  complex_t code_gain[0:2][1:5][0:CODES-1];
+  complex_t transfer[0:2][1:5];
+  bit       loaded = 0;
+  int       revision = 0;
+
+  string names[$];
+  real   values[$];
+  int    counts[$];
+
+  function string path_name(int p);
+    return p == PATH_A ? "a" : p == PATH_B ? "b" : "c";
+  endfunction
+
+  // parameter file reading
+
+  function void declare(string name);
+    names.push_back(name);
+    values.push_back(0.0);
+    counts.push_back(0);
+  endfunction
+
+  function void declare_complex(string name);
+    declare({name, "_re"});
+    declare({name, "_im"});
+  endfunction
+
+  function void declare_all();
+    names.delete();
+    values.delete();
+    counts.delete();
+    declare("flo");
+    for (int p = 0; p < 3; p++)
+      for (int k = 1; k <= 5; k += 2)
+        declare_complex($sformatf("g_%s_h%0d", path_name(p), k));
+    for (int p = 0; p < 3; p += 2)
+      for (int i = 0; i < BITS; i++)
+        for (int k = 1; k <= 5; k += 2)
+          declare_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
+    for (int line = 0; line < 8; line++) begin
+      declare($sformatf("lo%0d_rise", line));
+      declare($sformatf("lo%0d_fall", line));
+    end
+    for (int p = 0; p < 3; p++)
+      for (int q = 1; q <= 3; q += 2) begin
+        declare_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
+        declare_complex($sformatf("y_%s_h%0d_m", path_name(p), q));
+      end
+    declare_complex("zx_h0");
+    declare_complex("zx_h2_p");
+    declare_complex("zx_h2_m");
+    declare_complex("zx_h4_p");
+    declare_complex("zx_h4_m");
+    declare_complex("zt");
+    declare("tone_v");
+    declare("offset_v");
+    declare("noise_v");
+  endfunction
+
+  // The search starts after the last name found, since files and readers
+  // mostly follow the order of declaration.
+  int hint = 0;
+
+  function int find(string name);
+    int i;
+    for (int tried = 0; tried < names.size(); tried++) begin
+      i = (hint + tried) % names.size();
+      if (names[i] == name) begin
+        hint = i + 1;
+        return i;
+      end
+    end
+    return -1;
+  endfunction
+
+  function real value(string name);
+    return values[find(name)];
+  endfunction
+
+  function complex_t value_complex(string name);
+    return cx(value({name, "_re"}), value({name, "_im"}));
+  endfunction
+
+  function string strip_comment(string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#")
+        return line.substr(0, i - 1);
+    return line;
+  endfunction
+
+  function bit is_digit(byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // atoreal alone would read "1.5x" as 1.5 and "abc" as 0, so a value must
+  // be a plain decimal number with an optional exponent.
+  function bit is_number(string text);
+    int i, digits, exponent_digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+      i++;
+    while (i < text.len() && is_digit(text[i])) begin
+      i++;
+      digits++;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0)
+      return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+        i++;
+      exponent_digits = 0;
+      while (i < text.len() && is_digit(text[i])) begin
+        i++;
+        exponent_digits++;
+      end
+      if (exponent_digits == 0)
+        return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  // An edge printed with a dozen digits can round up to exactly 1/flo,
+  // which is taken as 0.
+  function real edge_time(string path, string name);
+    real time_s;
+    time_s = value(name);
+    if (time_s < 0.0 || time_s > (1.0 + 1.0e-9) / flo)
+      $fatal(1, "%s: %s must lie in [0, 1/flo)", path, name);
+    return time_s >= 1.0 / flo ? 0.0 : time_s;
+  endfunction
+
+  task load_params(input string path);
+    int fd, fields, index, number;
+    string line, name, text, extra;
+
+    declare_all();
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "%s: cannot open the parameter file", path);
+    number = 0;
+    while ($fgets(line, fd)) begin
+      number++;
+      fields = $sscanf(strip_comment(line), "%s %s %s", name, text, extra);
+      if (fields <= 0)
+        continue;
+      if (fields != 2)
+        $fatal(1, "%s:%0d: expected a name and a value", path, number);
+      index = find(name);
+      if (index < 0)
+        $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
+      if (counts[index] != 0)
+        $fatal(1, "%s:%0d: %s is given twice", path, number, name);
+      if (!is_number(text))
+        $fatal(1, "%s:%0d: %s is not a number (%s)", path, number, name, text);
+      values[index] = text.atoreal();
+      counts[index] = 1;
+    end
+    $fclose(fd);
+    foreach (names[i])
+      if (counts[i] == 0)
+        $fatal(1, "%s: %s is missing", path, names[i]);
+
+    flo = value("flo");
+    if (!(flo > 0.0))
+      $fatal(1, "%s: flo must be positive", path);
+    for (int p = 0; p < 3; p++)
+      for (int k = 1; k <= 5; k += 2) begin
+        gain[p][k] = value_complex($sformatf("g_%s_h%0d", path_name(p), k));
+        for (int i = 0; i < BITS; i++)
+          bit_step[p][i][k] = p == PATH_B ? cx(0.0, 0.0)
+                                          : value_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
+      end
+    for (int line = 0; line < 8; line++) begin
+      lo_rise[line] = edge_time(path, $sformatf("lo%0d_rise", line));
+      lo_fall[line] = edge_time(path, $sformatf("lo%0d_fall", line));
+    end
+    if (lo_rise[0] != 0.0)
+      $fatal(1, "%s: lo0_rise must be 0, the reference of every edge", path);
+
+    // Negative harmonics see the conjugate of the admittance at the image.
+    for (int p = 0; p < 3; p++)
+      for (int q = 1; q <= 3; q += 2) begin
+        y_out[p][q] = value_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
+        y_out[p][-q] = cconj(value_complex($sformatf("y_%s_h%0d_m", path_name(p), q)));
+      end
+    z_x[0] = value_complex("zx_h0");
+    z_x[2] = value_complex("zx_h2_p");
+    z_x[-2] = cconj(value_complex("zx_h2_m"));
+    z_x[4] = value_complex("zx_h4_p");
+    z_x[-4] = cconj(value_complex("zx_h4_m"));
+    zt = value_complex("zt");
+    tone_v = value("tone_v");
+    offset_v = value("offset_v");
+    noise_v = value("noise_v");
+    if (noise_v < 0.0)
+      $fatal(1, "%s: noise_v must not be negative", path);
+
+    for (int p = 0; p < 3; p++) begin
+      path_delay[p] = 0.0;
+      for (int k = 1; k <= 5; k += 2)
+        path_factor[p][k] = cx(1.0, 0.0);
+      step_factor[p] = 1.0;
+    end
+    zt_factor = 1.0;
+    loaded = 1;
+    update();
+  endtask
+
+  // equations
+
+  // c_P[n], the Fourier coefficients of quad P's switching function
+  function complex_t switching(int p, int n);
+    real period, omega, rise_plus, fall_plus, rise_minus, fall_minus, width_plus, width_minus;
+    period = 1.0 / flo;
+    omega = 2.0 * PI * flo;
+    rise_plus = lo_rise[p] + path_delay[p];
+    fall_plus = lo_fall[p] + path_delay[p];
+    rise_minus = lo_rise[p + 4] + path_delay[p];
+    fall_minus = lo_fall[p + 4] + path_delay[p];
+    // A pulse that wraps past T has T added to its fall, which only the
+    // mean sees, since every other coefficient is periodic in T.
+    if (n == 0) begin
+      width_plus = fall_plus - rise_plus - period * $floor((fall_plus - rise_plus) / period);
+      width_minus = fall_minus - rise_minus - period * $floor((fall_minus - rise_minus) / period);
+      return cx((width_plus - width_minus) / period, 0.0);
+    end
+    return cmul(cx(0.0, -1.0 / (2.0 * PI * n)),
+                cadd(csub(csub(cexpj(-n * omega * rise_plus), cexpj(-n * omega * fall_plus)),
+                          cexpj(-n * omega * rise_minus)),
+                     cexpj(-n * omega * fall_minus)));
+  endfunction
+
+  // V_IF[K] for path currents I_P at K fLO + IF
+  function complex_t if_voltage(int k, complex_t current_a, complex_t current_b, complex_t current_c);
+    complex_t current[0:2];
+    complex_t i_0, i_x, v_p, i_if;
+    complex_t v_x[-4:4];
+    current[PATH_A] = current_a;
+    current[PATH_B] = current_b;
+    current[PATH_C] = current_c;
+
+    // direct IF current
+    i_0 = cx(0.0, 0.0);
+    for (int p = 0; p < 3; p++)
+      i_0 = cadd(i_0, cmul(lo_coef[p][-k], current[p]));
+
+    // even harmonics on the shared virtual ground
+    for (int m = -4; m <= 4; m += 2) begin
+      i_x = cx(0.0, 0.0);
+      for (int p = 0; p < 3; p++)
+        i_x = cadd(i_x, cmul(lo_coef[p][m - k], current[p]));
+      v_x[m] = cmul(z_x[m], i_x);
+    end
+
+    // returned through each path's output admittance
+    i_if = i_0;
+    for (int p = 0; p < 3; p++)
+      for (int q = -3; q <= 3; q += 2) begin
+        v_p = cx(0.0, 0.0);
+        for (int m = -4; m <= 4; m += 2)
+          v_p = cadd(v_p, cmul(lo_coef[p][q - m], v_x[m]));
+        i_if = csub(i_if, cmul(cmul(lo_coef[p][-q], y_out[p][q]), v_p));
+      end
+
+    return cmul(cscale(zt, zt_factor), i_if);
+  endfunction
+
+  function int code_bit(int code, int i);
+    return (code >> i) & 1;
+  endfunction
+
+  // g_P(code) at K
+  function complex_t path_gain(int p, int k, int code);
+    complex_t g;
+    g = gain[p][k];
+    for (int i = 0; i < BITS; i++)
+      g = cadd(g, cscale(bit_step[p][i][k], step_factor[p] * (code_bit(code, i) - code_bit(CODE_NOMINAL, i))));
+    return cmul(path_factor[p][k], g);
+  endfunction
+
+  // Every code but 0 adds its lowest set bit's step to a smaller code, so
+  // the table costs one addition a code.
+  task fill_code_gain(input int p, input int k);
+    complex_t step[0:BITS-1];
+    for (int i = 0; i < BITS; i++)
+      step[i] = cscale(cmul(path_factor[p][k], bit_step[p][i][k]), step_factor[p]);
+    code_gain[p][k][0] = path_gain(p, k, 0);
+    for (int code = 1; code < CODES; code++)
+      for (int i = 0; i < BITS; i++)
+        if (code_bit(code, i)) begin
+          code_gain[p][k][code] = cadd(code_gain[p][k][code & ~(1 << i)], step[i]);
+          break;
+        end
+  endtask
+
+  // The channel is linear in the path currents, so each path's response is
+  // kept per unit current and V_IF is their sum weighted by the path gains.
+  task update();
+    complex_t returned[-4:4];
+    complex_t i_if;
+
+    for (int p = 0; p < 3; p++)
+      for (int n = -SPAN; n <= SPAN; n++)
+        lo_coef[p][n] = switching(p, n);
+    for (int k = 1; k <= 5; k += 2) begin
+      fill_code_gain(PATH_A, k);
+      fill_code_gain(PATH_C, k);
+      code_gain[PATH_B][k][CODE_NOMINAL] = path_gain(PATH_B, k, CODE_NOMINAL);
+    end
+
+    // The current that v_x[m] returns to the IF does not depend on the tone,
+    // so if_voltage's sums are taken in the other order here to save time.
+    for (int m = -4; m <= 4; m += 2) begin
+      returned[m] = cx(0.0, 0.0);
+      for (int p = 0; p < 3; p++)
+        for (int q = -3; q <= 3; q += 2)
+          returned[m] = cadd(returned[m], cmul(cmul(lo_coef[p][-q], y_out[p][q]), lo_coef[p][q - m]));
+      returned[m] = cmul(returned[m], z_x[m]);
+    end
+    for (int k = 1; k <= 5; k += 2)
+      for (int p = 0; p < 3; p++) begin
+        i_if = lo_coef[p][-k];
+        for (int m = -4; m <= 4; m += 2)
+          i_if = csub(i_if, cmul(returned[m], lo_coef[p][m - k]));
+        transfer[p][k] = cmul(cscale(zt, zt_factor), i_if);
+      end
+    revision++;
+  endtask
+
+  // results
+
+  // one path's share of V_IF[K], with path B at its fixed gain
+  function complex_t path_response(int p, int k, int code);
+    return cmul(transfer[p][k], code_gain[p][k][p == PATH_B ? CODE_NOMINAL : code]);
+  endfunction
+
+  function complex_t v_if(int k, int code0, int code90);
+    return cadd(cadd(path_response(PATH_A, k, code0), path_response(PATH_B, k, CODE_NOMINAL)),
+                path_response(PATH_C, k, code90));
+  endfunction
+
+  // the same from the equations at once, to check the kept responses
+  function complex_t v_if_direct(int k, int code0, int code90);
+    return if_voltage(k, code_gain[PATH_A][k][code0], code_gain[PATH_B][k][CODE_NOMINAL],
+                      code_gain[PATH_C][k][code90]);
+  endfunction
+
+  function real hr_db(int k, int code0, int code90);
+    return db20(cabs(v_if(1, code0, code90)) / cabs(v_if(k, code0, code90)));
+  endfunction
+
+  function real gain_db(int code0, int code90);
+    return db20(cabs(v_if(1, code0, code90)));
+  endfunction
+
+  // noiseless sum of squared ADC codes over one measurement window
+  function real window_power(int code0, int code90);
+    return adc_bench.window_power(cscale(v_if(TONE_HARMONIC, code0, code90), tone_v));
+  endfunction
+
+  // knobs, applied after loading
+
+  task set_seed(input int seed);
+    adc_bench.set_seed(seed);
+  endtask
+
+  // a lag of both lines of path P, in degrees of LO phase
+  task shift_path(input int p, input real degrees);
+    path_delay[p] = degrees / 360.0 / flo;
+    update();
+  endtask
+
+  task scale_path(input int p, input real factor_re, input real factor_im);
+    for (int k = 1; k <= 5; k += 2)
+      path_factor[p][k] = cx(factor_re, factor_im);
+    update();
+  endtask
+
+  task scale_harmonic(input int p, input int k, input real factor_re, input real factor_im);
+    path_factor[p][k] = cx(factor_re, factor_im);
+    update();
+  endtask
+
+  // every trim step of path P, at every harmonic
+  task scale_steps(input int p, input real factor);
+    step_factor[p] = factor;
+    update();
+  endtask
+
+  task scale_zt(input real factor);
+    zt_factor = factor;
+    update();
+  endtask
+
+  task set_offset(input real volts);
+    offset_v = volts;
+  endtask
+
+  task set_noise(input real volts);
+    noise_v = volts;
+  endtask
+
+  // calibration tone at the ADC
+  complex_t tone;
+  logic     tone_valid = 0;
+
+  // Icarus 13 reads $isunknown of a concatenation as true, so each code is tested alone.
+  always @(c0, c90, revision)
+    if (!loaded || $isunknown(c0) || $isunknown(c90))
+      tone_valid = 0;
+    else begin
+      tone = cscale(v_if(TONE_HARMONIC, c0, c90), tone_v);
+      tone_valid = 1;
+    end
+
+  druhm_model_adc adc_bench (
+    .clk_adc  (clk_adc),
+    .valid    (tone_valid),
+    .tone     (tone),
+    .offset_v (offset_v),
+    .noise_v  (noise_v),
+    .adc      (adc)
+  );
+
+endmodule

@@ -1,0 +1,170 @@
+"""Tests of the model's parameter reading, mismatch draw and figures."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import model_agree  # noqa: E402
+import model_cal  # noqa: E402
+import model_params  # noqa: E402
+from hr import MeasureError  # noqa: E402
+
+FLO = 120e6
+
+
+def nominal_die():
+    """A die with every entry set, all complex entries 1 + 0.1j times their index."""
+    die = {}
+    for index, name in enumerate(model_params.parameter_names()):
+        die[name] = 0.001 * (index + 1)
+    die["flo"] = FLO
+    for line in range(8):
+        die[f"lo{line}_rise"] = line / (8 * FLO)
+        die[f"lo{line}_fall"] = ((line + 4) % 8) / (8 * FLO)
+    die["offset_v"] = 0.0
+    return die
+
+
+def moved(die, scale):
+    other = dict(die)
+    for name in model_cal.complex_names():
+        turned = complex(die[f"{name}_re"], die[f"{name}_im"]) * (1 + scale) * complex(math.cos(scale), math.sin(scale))
+        other[f"{name}_re"], other[f"{name}_im"] = turned.real, turned.imag
+    for name in model_cal.edge_names():
+        other[name] = (die[name] + scale * 1e-12) % (1 / FLO)
+    other["offset_v"] = scale * 1e-3
+    return other
+
+
+def test_zero_sigma_run_fails():
+    # R3: a mismatch run that drew nothing must not pass as a die spread
+    die = nominal_die()
+    with pytest.raises(MeasureError, match="zero mismatch sigma"):
+        model_cal.sigmas(die, [dict(die), dict(die), dict(die)])
+
+
+def test_sigma_of_two_samples():
+    die = nominal_die()
+    spread, table = model_cal.sigmas(die, [moved(die, 0.01), moved(die, -0.01)])
+    # two samples at +-1% have a sample sigma of 1.414%
+    assert spread["g_a_h3:gain"] == pytest.approx(0.01 * math.sqrt(2), rel=1e-3)
+    assert spread["g_a_h3:phase"] == pytest.approx(0.01 * math.sqrt(2), rel=1e-3)
+    assert spread["lo1_rise"] == pytest.approx(0.01e-12 * math.sqrt(2), rel=1e-3)
+    assert table.shape == (2, len(model_cal.labels()))
+
+
+def test_draw_keeps_the_covariance():
+    die = nominal_die()
+    samples = [moved(die, scale) for scale in (0.02, -0.01, 0.005, -0.015)]
+    _, table = model_cal.sigmas(die, samples)
+    base = model_cal.value(die, "g_b_h3")
+    gains = [(model_cal.value(model_cal.draw(die, table, index), "g_b_h3") / base - 1).real for index in range(2000)]
+    expected = np.std([0.02, -0.01, 0.005, -0.015], ddof=1)
+    assert np.std(gains) == pytest.approx(expected, rel=0.1)
+    # every path moves together here, as the samples did
+    again = model_cal.draw(die, table, 7)
+    assert (model_cal.value(again, "g_a_h1") / model_cal.value(die, "g_a_h1")
+            == pytest.approx(model_cal.value(again, "g_c_h5") / model_cal.value(die, "g_c_h5")))
+    assert model_cal.draw(die, table, 7) == again
+
+
+def seed_lines(hr3):
+    return [f"seed {index} 32 32 {value} {value - 10} {value - 20} 12" for index, value in enumerate(hr3)]
+
+
+def test_tenth_percentile_is_the_21st_lowest():
+    hr3 = [60.0 + index * 0.1 for index in range(200)]
+    figures = dict(model_cal.percentile_figures(seed_lines(hr3), 200))
+    assert figures["hr3_p10_db"] == pytest.approx(62.0)
+    assert figures["hr3_worst_db"] == pytest.approx(60.0)
+    assert figures["hr5_p10_db"] == pytest.approx(52.0)
+    backwards = dict(model_cal.percentile_figures(seed_lines(hr3[::-1]), 200))
+    assert backwards["hr3_p10_db"] == pytest.approx(62.0)
+
+
+def test_missing_or_garbled_seed_fails():
+    lines = seed_lines([60.0] * 200)
+    with pytest.raises(MeasureError, match="199 of 200"):
+        model_cal.percentile_figures(lines[:-1], 200)
+    with pytest.raises(MeasureError, match="garbled"):
+        model_cal.percentile_figures(lines[:-1] + ["seed 199 32 32 sixty 1 1 1"], 200)
+
+
+def test_agreement_takes_the_largest_error():
+    figures = dict(model_agree.agreement([40.0, 35.0, 30.0], [41.0, 32.5, 30.5]))
+    assert figures == {"err_db": 2.5, "hr3_min_db": 30.5, "hr3_max_db": 41.0}
+    swapped = dict(model_agree.agreement([41.0, 32.5, 30.5], [40.0, 35.0, 30.0]))
+    assert swapped["err_db"] == 2.5 and swapped["hr3_max_db"] == 40.0
+
+
+def write_run(folder, bit5_step):
+    """A run log and LO table as benches/model_params.sp writes them."""
+    values = {"flo": FLO, "offset_v": 1e-3}
+    for bit in ("32", "0", "1", "2", "3", "4", "5"):
+        for path in "abc":
+            for k in (1, 3, 5):
+                base = {"a": 1e-3, "b": 1.4e-3, "c": 1e-3}[path] / k
+                change = 0.0
+                if path != "b" and bit != "32":
+                    change = -bit5_step if bit == "5" else 0.005e-3 * 2 ** int(bit)
+                values[f"g{bit}_{path}_h{k}_re"] = base + change
+                values[f"g{bit}_{path}_h{k}_im"] = 0.0
+    for path in "abc":
+        for q in (1, 3):
+            for side in "pm":
+                values[f"y_{path}_h{q}_{side}_re"] = 1e-4
+                values[f"y_{path}_h{q}_{side}_im"] = 2e-4
+    for name in ["zx_h0", "zt"] + [f"zx_h{m}_{side}" for m in (2, 4) for side in "pm"]:
+        values[f"{name}_re"] = 10.0
+        values[f"{name}_im"] = -1.0
+    (folder / "run.log").write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+    period = 1 / FLO
+    t = np.linspace(0, 21 / (8 * FLO), 4001)
+    header = "time " + " ".join(f"v(lo{k})" for k in range(8))
+    rows = []
+    for time in t:
+        levels = [1.8 if ((time - k * period / 8) % period) < period / 2 else 0.0 for k in range(8)]
+        rows.append(" ".join(f"{x:.6e}" for x in [time] + levels))
+    (folder / "lo_edges.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_block_parameters_signs_and_edges(tmp_path):
+    write_run(tmp_path, bit5_step=0.16e-3)
+    values = model_params.block_parameters(tmp_path / "run.log", tmp_path / "lo_edges.txt", 1.8)
+    # bits 0 to 4 are set from code 32, bit 5 is cleared, so its step is nominal minus changed
+    assert values["s_a_b0_h1_re"] == pytest.approx(0.005e-3)
+    assert values["s_c_b4_h3_re"] == pytest.approx(0.08e-3)
+    assert values["s_a_b5_h5_re"] == pytest.approx(0.16e-3)
+    assert values["g_b_h3_re"] == pytest.approx(1.4e-3 / 3)
+    period = 1 / FLO
+    assert values["lo0_rise"] == pytest.approx(0.0, abs=period / 400)
+    assert values["lo2_rise"] == pytest.approx(2 * period / 8, abs=period / 400)
+    assert values["lo5_fall"] == pytest.approx(period / 8, abs=period / 400)
+    model_params.write(dict(values, noise_v=1e-4), tmp_path / "die.txt", "test")
+    assert model_params.read(tmp_path / "die.txt")["s_a_b5_h5_re"] == pytest.approx(0.16e-3)
+
+
+def test_parameter_file_refuses_bad_entries(tmp_path):
+    write_run(tmp_path, bit5_step=0.16e-3)
+    values = model_params.block_parameters(tmp_path / "run.log", tmp_path / "lo_edges.txt", 1.8)
+    values["noise_v"] = 1e-4
+    model_params.write(values, tmp_path / "die.txt", "test")
+    text = (tmp_path / "die.txt").read_text()
+    (tmp_path / "twice.txt").write_text(text + "flo 4e7\n")
+    with pytest.raises(MeasureError, match="given twice"):
+        model_params.read(tmp_path / "twice.txt")
+    (tmp_path / "short.txt").write_text(text.replace("zt_re", "# zt_re"))
+    with pytest.raises(MeasureError, match="missing zt_re"):
+        model_params.read(tmp_path / "short.txt")
+    (tmp_path / "garbled.txt").write_text(text.replace("flo 120000000", "flo fast"))
+    with pytest.raises(MeasureError, match="not a number"):
+        model_params.read(tmp_path / "garbled.txt")
+    with pytest.raises(MeasureError, match="no value for g32_a_h1_re"):
+        (tmp_path / "run.log").write_text("flo = 1.2e8\n")
+        model_params.block_parameters(tmp_path / "run.log", tmp_path / "lo_edges.txt", 1.8)

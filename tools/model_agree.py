@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Model against transistors: HR3 of the whole channel and of the model at three codes."""
+
+import sys
+
+import channel_post
+import model_params
+from hr import MeasureError, decibels, split_pair
+
+# Codes far enough from the null that the transistor HR3 lies between 30 and
+# 45 dBc at every corner: each side path alone, then both.
+CODES = ((52, 32), (32, 8), (10, 54))
+
+
+def transistor_runs(folder, flo, header, netlist, vdd, codes):
+    """The channel bench's H3 pair at each code, all at once, from the operating point."""
+    runs = []
+    for c0, c90 in codes:
+        deck = model_params.compose(model_params.ROOT / "benches" / "channel.sp", header, netlist, flo,
+                                    overrides={"c0": c0, "c90": c90, "ramp": 0, "precise": 0})
+        runs.append((deck, folder / f"channel_{c0}_{c90}"))
+    model_params.simulate_all(runs)
+    result = {}
+    for (c0, c90), (_, run) in zip(codes, runs):
+        measured = channel_post.lo_frequency(str(run / "plus.txt"), vdd)
+        if abs(measured / flo - 1) > 0.01:
+            raise MeasureError(f"{run}: the LO runs at {measured / 1e6:.2f} MHz")
+        figures = dict(channel_post.pair_figures(str(run), measured, vdd))
+        fund, third = split_pair(str(run / "plus.txt"), str(run / "minus.txt"), "v(ifp)", "v(ifn)",
+                                 channel_post.IF_HZ, channel_post.WINDOWS)
+        figures["ratio"] = third[-1] / fund[-1]
+        result[(c0, c90)] = figures
+    return result
+
+
+def agreement(model_db, transistor_db):
+    """Largest model error, and the lowest and highest transistor HR3, over the codes."""
+    if len(model_db) != len(transistor_db) or not model_db:
+        raise MeasureError("the model and the transistors need the same codes")
+    return [("err_db", max(abs(a - b) for a, b in zip(model_db, transistor_db))),
+            ("hr3_min_db", min(transistor_db)),
+            ("hr3_max_db", max(transistor_db))]
+
+
+def main():
+    try:
+        header, netlist, folder, vdd, flo = model_params.environment()
+        nominal = model_params.run_blocks(folder / "nominal", flo, header, netlist, vdd)
+        # The comparison is noise-free, so the noise estimate is not run here.
+        nominal["noise_v"] = 0.0
+        parameter_file = folder / "nominal.txt"
+        model_params.write(nominal, parameter_file, "nominal die from benches/model_params.sp; tools/model_agree.py")
+        model = model_params.evaluate(parameter_file, CODES, folder / "model")
+        transistors = transistor_runs(folder, flo, header, netlist, vdd, CODES)
+    except MeasureError as error:
+        print(f"model_agree: {error}", file=sys.stderr)
+        return 1
+
+    for code in CODES:
+        predicted = model_params.rejection_db(model[code])
+        measured = transistors[code]["hr3_db"]
+        tag = f"{code[0]}_{code[1]}"
+        ratio = transistors[code]["ratio"]
+        model_ratio = model[code][1] / model[code][0]
+        print(f"hr3_transistor_{tag}_db = {measured:.4f}")
+        print(f"hr3_model_{tag}_db = {predicted:.4f}")
+        print(f"hr3_window_{tag}_db = {transistors[code]['hr3_window_db']:.4f}")
+        print(f"# {tag}: transistor H3/H1 {ratio.real:+.6f}{ratio.imag:+.6f}j, model {model_ratio.real:+.6f}"
+              f"{model_ratio.imag:+.6f}j")
+    figures = agreement([model_params.rejection_db(model[code]) for code in CODES],
+                        [transistors[code]["hr3_db"] for code in CODES])
+    for name, figure in figures:
+        print(f"{name} = {figure:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

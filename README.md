@@ -15,9 +15,12 @@ DRUHM is the I channel of a self-calibrating harmonic-rejection downconverter fo
                                      ▲ vcmfb, vbias
                                    cmfb_bias: resistive CM sense, mirrors from ibias
  clk8 (8 fLO) ──► lo_div8: buffer, 4 TSPC Johnson stages, 8 equal drivers ──► lo0..lo7
+                                                         bench ADC: AC couple, 10 MHz AAF,
+ cal_en, rst_n ──► druhm_cal_search (sky130_fd_sc_hd) ◄── 14 b @ 41.29 MHz ◄── ifp,ifn
+                        └──► c0[5:0], c90[5:0], done
 ```
 
-Every subcircuit carries the prefix `druhm_`. The transistors of the transconductor array form the leaf `druhm_gm_core`, which is drawn in Magic by `layout/druhm_gm_core.tcl` and simulated in every channel bench from its extraction (capacitance only). The MIM capacitors and poly resistors of the units stay in the schematic level `druhm_gm_array` above it, and the other four blocks are schematics. The calibration logic and the behavioural model are not built yet. They are listed, with every other open item, in `signoff/pending`.
+Every subcircuit carries the prefix `druhm_`. The transistors of the transconductor array form the leaf `druhm_gm_core`, which is drawn in Magic by `layout/druhm_gm_core.tcl` and simulated in every channel bench from its extraction (capacitance only). The MIM capacitors and poly resistors of the units stay in the schematic level `druhm_gm_array` above it, and the other four blocks are schematics. The calibration logic (`rtl/druhm_cal_search.sv`) is synthesisable SystemVerilog, taken through the stock OpenROAD flow on sky130_fd_sc_hd. The behavioural model (`model/`) is real-number SystemVerilog run in Icarus, with its parameters taken from the blocks at each corner. The datasheet is `doc/datasheet.md`, and every open item is in `signoff/pending`.
 
 ## Results
 
@@ -64,8 +67,11 @@ The crossed corners (slow and hot, fast and cold at low supply, sf and fs at bot
 | `make cpu` | runs one HR3 figure at tt, 120 MHz, and prints its CPU time and that of the last `make test` |
 | `make floor` | reruns that figure at reltol 1e-4 and prints the numerical floor of HR3 |
 | `make crossed` | runs each block's shortest bench at the crossed corners and the channel at the worst one, into `doc/crossed-corners.md` |
+| `make model-params` | writes each corner's nominal model parameters into `tests/cases/model_params/`, the nominal cases of cal_bench |
+| `make datasheet` | writes `doc/datasheet.md` from the last `make test` (`RUN_NAME="..."` names that run) |
+| `make plots` | writes the datasheet's plots into `doc/` from the same run; it needs matplotlib, which CI does not install |
 
-`make sim CORNER=ss` runs another corner. They need ngspice, Magic, KLayout and the SKY130 kit under `PDK_ROOT`.
+`make sim CORNER=ss` runs another corner. They need ngspice, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`.
 
 `signoff` is a required tool. It runs the benches at the corners of the locked limits and judges every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off while one is.
 
@@ -75,10 +81,13 @@ The crossed corners (slow and hot, fast and cold at low supply, sf and fs at bot
 |---|---|
 | `cells/` | one SPICE subcircuit a block, `druhm_gm_array.spice`, the passives above the drawn core, and `druhm_i.spice`, the top level with estimated wire loads |
 | `layout/` | the Magic script of the drawn core and the script of its picture |
-| `benches/` | ngspice decks, each printing its figures as `name = value` |
-| `tools/` | measurement scripts: coherent-FFT gain and HR (`hr.py`), settling (`settle.py`), the channel bench's figures (`channel_post.py`), the numerical floor (`floor.py`), the trim reach (`trim_reach.py`), the finger merge of the extraction (`merge_fingers.py`) and the crossed-corner table (`crossed_corners.py`) |
+| `rtl/` | the calibration logic, `druhm_cal_search.sv` |
+| `model/` | the behavioural model of the channel and the bench ADC, real-number SystemVerilog |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and timing script of the calibration logic |
+| `benches/` | ngspice decks, each printing its figures as `name = value`, and the SystemVerilog testbenches of the model and the logic |
+| `tools/` | measurement scripts: coherent-FFT gain and HR (`hr.py`), settling (`settle.py`), the channel bench's figures (`channel_post.py`), the numerical floor (`floor.py`), the trim reach (`trim_reach.py`), the finger merge of the extraction (`merge_fingers.py`), the crossed-corner table (`crossed_corners.py`); the model's command benches (`model_params.py`, `model_cal.py`, `model_agree.py`, `model_null.py`, `seed_cal.py`) and the Icarus and flow scripts (`*.sh`, `cal_reset.py`, `cal_flow_report.py`); the datasheet and its plots (`datasheet.py`, `plots.py`) |
 | `tests/` | pytest tests of the tools, their generated cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`druhm.toml` for the channel, `druhm_gm_core.toml` for the drawn core, `crossed/` for the crossed corners), the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the crossed-corner table and a picture of the drawn core |
+| `doc/` | the datasheet and its template, the design review table, the design notes, the crossed-corner table, the datasheet's plots and a picture of the drawn core |
 
 The measurement tools use numpy and pytest. The specification names scipy too, but nothing here needs it, so it is not installed.

@@ -97,6 +97,30 @@ Values at 0.45 us of a channel run at fLO 120 MHz with the RF source silent, rea
 
 Every stack keeps at least 126 mV of saturation margin, the op-amp tail being the tightest. The mixer switches have 0.54 V of overdrive against the 0.25 V they need. With the 20 mV tone on, each IF output swings about 0.1 V, and at the bottom of that swing the output driver keeps only about 45 mV of margin at this corner.
 
+## The behavioural model
+
+The model (`model/`, real-number SystemVerilog run in Icarus) works on phasors. For a tone at K fLO + IF (K = 1, 3, 5), each path's current is its transconductance at that frequency, trimmed bit by bit from code 32 with each bit's own complex step. Each quad multiplies its path's current by the Fourier series of its switching function, which is built from the rising and falling edges of its two LO lines. The term at -K lands on the IF. The terms at 0, +-2 fLO and +-4 fLO sum on the shared virtual ground and develop a voltage across Z_x, which each quad commutates back to its path node at fLO +- IF and 3 fLO +- IF, where the path's output admittance turns it into a current that is commutated again and subtracted at the IF (R5, R16). The TIA's transimpedance at the IF gives V_IF[K]. The bench ADC passes the calibration tone's phasor through the 20 kHz coupling and the 10 MHz Butterworth filter, adds the IF offset and a seeded Gaussian noise, and rounds to 14 bits over +-1 V. The model is linear and in steady state, so a code acts at once.
+
+Every parameter comes from one ngspice deck, `benches/model_params.sp`, run by the model's command benches through the corner's header and the leaf cells with the core extracted. It places the divider, the array, the mixer, the TIA and the bias block in the order of `druhm_i` and puts nothing with mismatch ahead of them, so the kit draws the same mismatch for those blocks as in the whole channel with the same seed. We checked this on seed 7 at tt: the threshold voltage of devices in the divider, the array, the TIA and the bias block printed the same to seven digits in that deck and in the channel deck (the mixer's devices sit at other terminal voltages, so their threshold differs, but the blocks after it match). seed_cal relies on this to take a seed's own values. Note that ngspice keeps the first `.option seed` that it reads, and the sign-off header carries one, so the mismatch runs of model_cal put their own seed ahead of the header.
+
+The IF noise is an estimate from `.noise` (`benches/if_noise.sp`): the channel at its operating point with the divider in one state, integrated from 20 kHz to 10 MHz. It gives 109 uV rms at tt, 120 MHz, about one LSB, and leaves out the noise folded from the LO harmonics.
+
+model_cal draws its 200 dies from ten mismatch runs of the parameter deck (ngspice seeds 11 to 20). Each die is the nominal one plus a sum of the runs' centred deviations with independent normal weights, so every entry keeps its sigma and its correlation with the others. The first cut drew every entry on its own. That gave each path's gain a sigma of 3% at 3 fLO, most of it the bias shift that moves all three paths together, and a median HR3 before calibration of 45 dBc against the 58 dBc of the array's own mismatch. With the covariance the paths spread by 0.75% and 0.64% against path A, as gm_paths measures, and the median before calibration is 58 dBc. The draw stays within the span of the ten runs.
+
+## Model against transistors
+
+At codes far from the null the model follows the transistors. In model_agree at tt (sign-off simulation of this revision's benches, schematic with the extracted core) the three codes read 33.9 to 37.9 dBc on transistors and agree with the model within 1.9 dB at both fLO. The trim steps agree too: from code 32 to (52, 32) and to (32, 8) at 120 MHz the transistor H3 vector moved by 1.17% and 1.52% of the fundamental, 89.3 deg apart, against 1.24% and 1.48%, 89.5 deg apart, in the model.
+
+Near the null the model misses a residual. At code 32 and tt, 120 MHz the model gives 69.9 dBc and the channel 47.7 dBc (50.5 dBc with the default trtol), a missing H3 vector of about 0.3% of the fundamental. Without the virtual-ground term the model gives 56.7 dBc, so the term is of the right size but cancels the ratio error (7/5 against the square root of 2) where the transistors add to it. Adding 100 fF to each path node (140 fF on path B) moved the transistor residual by 0.06% of the fundamental, 2.5 times the model's prediction and 62 deg away from it, so the first-order term does not describe the mechanism. The coupling between paths through the shared RF input is 2% of each path's own admittance (AC at 3 fLO + IF), too small to explain it, and the LO edges at the mixer gates in the channel run agree with those of the parameter deck within 6 ps, as far as that run's 0.1 ns output grid shows, where about 11 ps on one quad would be needed. The cause is not found yet.
+
+The consequence shows in seed_cal. At the codes that the model's search picks, the channel reads 46.1 to 48.5 dBc on transistors for the two seeds at both fLO, where the model predicts 67 to 72 dBc. The search on the model lands near code 32 because the model sees almost no residual there. hr3_cal is a figure of the model alone, and its 67.7 dBc at tt, 120 MHz holds only for a channel that the model describes.
+
+## Calibration logic
+
+`rtl/druhm_cal_search.sv` sets the two codes by coordinate descent on the power of the ADC samples. One measurement waits 64 samples after a code change and sums 256 squared samples in a 36-bit accumulator, 323 clocks or 7.8 us with the input register. The search starts from 32, 32, measures there, then works on c0 and then c90 at steps 8, 4, 2 and 1, one pass a step. For each code it tries one step up and keeps moving while the power is strictly lower, and if the first try is not lower it tries one step down the same way. Codes saturate at 0 and 63, and a try that saturation would leave at the same code is skipped. The search ends after the pass at step 1 or after 128 measurements (about 1 ms). A fall of cal_en before done aborts it with the best codes measured so far and done low, and done clears when cal_en falls.
+
+The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places 1724 cells on a die of 177.5 by 177.5 um at 50% utilisation. The flow script times the final layout at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The inputs cal_en and rst_n have no hold check, because both pass two synchronising flip-flops.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -133,3 +157,7 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 | HR3 moved 1.1 dB between windows at ss and the floor was 62.6 dBc; at ff the LO settled numerically only after 0.125 us | With the default trtol the LO edge times wander by picoseconds | trtol=1 in both runs; gear integration and trtol=3 did not cure it |
 | A clock source without breakpoints left the H3 tone unreadable | The LO edges jittered | Back to the pulse source |
 | make test recorded zero CPU time | times in a pipe runs in a subshell with no children | Written straight to a file |
+| A model die with every parameter drawn on its own spread the path gains by 3% | The bias shift that moves all three paths together counted once for each path | Dies drawn from the covariance of ten mismatch runs |
+| Mismatch runs of the parameter deck with different seeds gave the same die | ngspice keeps the first `.option seed` it reads, and the header carries seed 1 | The run's seed goes ahead of the header |
+| String tests in an ngspice control loop (`if $side = m`) always took one branch | The control language compares vectors, and `m` is not one | Loops run over numbers and set the name in each branch |
+| Two slips meant as the planted start-up fault did not fail the start-up row at tt, 40 MHz: one unit side's 150 kohm drawn 1.5 Mohm (0.55 us) and the nfet gate feed's 3.6 kohm drawn 360 kohm (0.24 us) | The first loop still settles within the run, and the nfet gates follow vbn through their own capacitances | The planted fault draws the pfet gate's 1 pF coupling capacitor at 100 pF, which leaves gpap drifting 15 mV in the last window, so the run is void |
