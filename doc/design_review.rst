@@ -237,20 +237,18 @@ The model was read against the channel on transistors once both existed.
      - Test or run
      - Exists
    * - R17
-     - Near the null the model misses an H3 residual of about 0.3% of the
-       fundamental: at code 32, tt, 120 MHz it gives 69.9 dBc where the
-       channel reads 47.7 dBc. Its search then picks codes near 32, and
-       the channel reads 46.1 to 48.5 dBc there for two seeds, against the
-       model's 67 to 72 dBc. Far from the null (33.9 to 37.9 dBc) the two
-       agree within 1.9 dB, and the trim steps within 5%.
-     - hr3_seed met by 0.1 dB; calibration gains nothing on transistors
-     - None yet. The first-order virtual-ground term is of the right size
-       but of the wrong phase: 100 fF added to each path node moved the
-       transistor residual 2.5 times as far as the model predicts and
-       62 deg away. Cross-coupling through the RF input is 2% of each
-       path's own admittance. The LO edges of the channel run agree with
-       the parameter deck's within 6 ps as far as the run's 0.1 ns output
-       grid shows, where about 11 ps on one quad would be needed.
+     - Near the null the first model missed an H3 residual of about 0.3% of
+       the fundamental: at code 32, tt, 120 MHz it gave 69.9 dBc where the
+       channel reads 47.7 dBc. Its search picked codes near 32, and the
+       channel read 46.1 to 48.5 dBc there for two seeds, against the
+       model's 67 to 72 dBc.
+     - hr3_seed met by 0.1 dB; calibration gained nothing on transistors
+     - The return through the path nodes is now the charge that each node
+       shares with the virtual ground at every commutation, sampled twice a
+       period, with v_x up to 40 fLO. A linear copy of the channel with
+       ideal switches read 47.8 dBc, which the new return predicts within
+       1.1 dB. At the far codes along c90 at 120 MHz it reads up to 3 dB
+       high, so model_err is on the pending list.
      - seed_cal prints the model's prediction beside the transistor figure;
-       model_agree; on the pending list as model_residual
+       model_agree at every corner and both fLO
      - yes

@@ -1,4 +1,10 @@
-// Behavioural model of the DRUHM I channel, with the bench ADC on its output
+// Behavioural model of the DRUHM I channel, with the bench ADC on its output.
+// Each path's current for a tone at K fLO + IF is commuted by its quad's
+// switching function into the IF and into the even harmonics of the shared
+// virtual ground. Each quad samples that voltage onto its path node's
+// capacitance at every commutation and returns the charge to the IF, and the
+// node's conductance returns the IF voltage. The TIA's transimpedance turns
+// the sum into V_IF[K].
 module druhm_model
   import druhm_model_complex::*;
 (
@@ -14,9 +20,12 @@ module druhm_model
   localparam int BITS = 6;
   localparam int CODES = 64;
   localparam int CODE_NOMINAL = 32;
-  // c_P[n] is used from n = m - K = -9 up to n = q - m = 7
-  localparam int SPAN = 9;
+  // Harmonics of the virtual ground up to RETURN fLO; c_P[n] is used from
+  // n = -RETURN - 5 up to RETURN - 1.
+  localparam int RETURN = 40;
+  localparam int SPAN = RETURN + 5;
   localparam int TONE_HARMONIC = 3;
+  localparam real IF_HZ = 5.0e6;
 
   // parameter file
   real      flo;
@@ -25,7 +34,9 @@ module druhm_model
   real      lo_rise[0:7];
   real      lo_fall[0:7];
   complex_t y_out[0:2][-3:3];
-  complex_t z_x[-4:4];
+  complex_t z_x[-RETURN:RETURN];
+  real      node_g[0:2];
+  real      node_c[0:2];
   complex_t zt;
   real      tone_v;
   real      offset_v;
@@ -237,6 +248,8 @@ module druhm_model
     z_x[-2] = cconj(value_complex("zx_h2_m"));
     z_x[4] = value_complex("zx_h4_p");
     z_x[-4] = cconj(value_complex("zx_h4_m"));
+    extend_z_x(path);
+    node_admittance(path);
     zt = value_complex("zt");
     tone_v = value("tone_v");
     offset_v = value("offset_v");
@@ -253,6 +266,40 @@ module druhm_model
     zt_factor = 1.0;
     loaded = 1;
     update();
+  endtask
+
+  // Above 4 fLO the virtual ground keeps the resistance it has at
+  // 4 fLO + IF, and its reactance falls as a capacitance's.
+  task extend_z_x(input string path);
+    real reference;
+    if (im(z_x[4]) > 0.0)
+      $fatal(1, "%s: zx_h4_p must not be inductive", path);
+    reference = 4.0 * flo + IF_HZ;
+    for (int m = 6; m <= RETURN; m += 2) begin
+      z_x[m] = cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo + IF_HZ));
+      z_x[-m] = cconj(cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo - IF_HZ)));
+    end
+  endtask
+
+  // Each path node as a conductance and a capacitance, fitted to its
+  // admittance at fLO +- IF and 3 fLO +- IF: the conductance as the mean
+  // real part, the capacitance by least squares through the origin.
+  task node_admittance(input string path);
+    real omega, weight, moment;
+    for (int p = 0; p < 3; p++) begin
+      node_g[p] = 0.0;
+      weight = 0.0;
+      moment = 0.0;
+      for (int q = -3; q <= 3; q += 2) begin
+        omega = 2.0 * PI * (q * flo + IF_HZ);
+        node_g[p] += re(y_out[p][q]) / 4.0;
+        weight += omega * omega;
+        moment += omega * im(y_out[p][q]);
+      end
+      node_c[p] = moment / weight;
+      if (node_c[p] < 0.0)
+        $fatal(1, "%s: the output admittance of path %s is inductive", path, path_name(p));
+    end
   endtask
 
   // equations
@@ -279,37 +326,61 @@ module druhm_model
                      cexpj(-n * omega * fall_minus)));
   endfunction
 
+  // Instants at which quad P commutates, to + and to -: each the midpoint of
+  // one line's rise and the other's fall.
+  function real commutation(int p, bit to_plus);
+    real period, first, second, gap;
+    period = 1.0 / flo;
+    first = to_plus ? lo_rise[p] : lo_fall[p];
+    second = to_plus ? lo_fall[p + 4] : lo_rise[p + 4];
+    gap = second - first;
+    gap = gap - period * $floor(gap / period + 0.5);
+    return first + gap / 2.0 + path_delay[p];
+  endfunction
+
+  // IF current that v_x[m] returns through the path nodes, per volt. At each
+  // commutation a node's voltage steps from -v_x to +v_x or back, and the
+  // charge 2 C v_x flows through the switches that have just closed, into the
+  // virtual ground with the same sign either way. The two commutations of a
+  // period sample v_x[m] at their instants. The node's conductance and the
+  // capacitance between commutations see v_x itself, which reaches the IF
+  // from m = 0 only.
+  function complex_t returned(int m);
+    complex_t sum;
+    real period, omega;
+    period = 1.0 / flo;
+    omega = 2.0 * PI * flo;
+    sum = cx(0.0, 0.0);
+    for (int p = 0; p < 3; p++) begin
+      sum = cadd(sum, cscale(cadd(cexpj(m * omega * commutation(p, 1)), cexpj(m * omega * commutation(p, 0))),
+                             2.0 * node_c[p] / period));
+      if (m == 0)
+        sum = cadd(sum, cx(node_g[p], 2.0 * PI * IF_HZ * node_c[p]));
+    end
+    return sum;
+  endfunction
+
   // V_IF[K] for path currents I_P at K fLO + IF
   function complex_t if_voltage(int k, complex_t current_a, complex_t current_b, complex_t current_c);
     complex_t current[0:2];
-    complex_t i_0, i_x, v_p, i_if;
-    complex_t v_x[-4:4];
+    complex_t i_x, v_x, i_if;
     current[PATH_A] = current_a;
     current[PATH_B] = current_b;
     current[PATH_C] = current_c;
 
     // direct IF current
-    i_0 = cx(0.0, 0.0);
+    i_if = cx(0.0, 0.0);
     for (int p = 0; p < 3; p++)
-      i_0 = cadd(i_0, cmul(lo_coef[p][-k], current[p]));
+      i_if = cadd(i_if, cmul(lo_coef[p][-k], current[p]));
 
-    // even harmonics on the shared virtual ground
-    for (int m = -4; m <= 4; m += 2) begin
+    // even harmonics on the shared virtual ground, returned to the IF
+    for (int m = -RETURN; m <= RETURN; m += 2) begin
       i_x = cx(0.0, 0.0);
       for (int p = 0; p < 3; p++)
         i_x = cadd(i_x, cmul(lo_coef[p][m - k], current[p]));
-      v_x[m] = cmul(z_x[m], i_x);
+      v_x = cmul(z_x[m], i_x);
+      i_if = csub(i_if, cmul(returned(m), v_x));
     end
-
-    // returned through each path's output admittance
-    i_if = i_0;
-    for (int p = 0; p < 3; p++)
-      for (int q = -3; q <= 3; q += 2) begin
-        v_p = cx(0.0, 0.0);
-        for (int m = -4; m <= 4; m += 2)
-          v_p = cadd(v_p, cmul(lo_coef[p][q - m], v_x[m]));
-        i_if = csub(i_if, cmul(cmul(lo_coef[p][-q], y_out[p][q]), v_p));
-      end
 
     return cmul(cscale(zt, zt_factor), i_if);
   endfunction
@@ -345,7 +416,7 @@ module druhm_model
   // The channel is linear in the path currents, so each path's response is
   // kept per unit current and V_IF is their sum weighted by the path gains.
   task update();
-    complex_t returned[-4:4];
+    complex_t back[-RETURN:RETURN];
     complex_t i_if;
 
     for (int p = 0; p < 3; p++)
@@ -359,18 +430,13 @@ module druhm_model
 
     // The current that v_x[m] returns to the IF does not depend on the tone,
     // so if_voltage's sums are taken in the other order here to save time.
-    for (int m = -4; m <= 4; m += 2) begin
-      returned[m] = cx(0.0, 0.0);
-      for (int p = 0; p < 3; p++)
-        for (int q = -3; q <= 3; q += 2)
-          returned[m] = cadd(returned[m], cmul(cmul(lo_coef[p][-q], y_out[p][q]), lo_coef[p][q - m]));
-      returned[m] = cmul(returned[m], z_x[m]);
-    end
+    for (int m = -RETURN; m <= RETURN; m += 2)
+      back[m] = cmul(returned(m), z_x[m]);
     for (int k = 1; k <= 5; k += 2)
       for (int p = 0; p < 3; p++) begin
         i_if = lo_coef[p][-k];
-        for (int m = -4; m <= 4; m += 2)
-          i_if = csub(i_if, cmul(returned[m], lo_coef[p][m - k]));
+        for (int m = -RETURN; m <= RETURN; m += 2)
+          i_if = csub(i_if, cmul(back[m], lo_coef[p][m - k]));
         transfer[p][k] = cmul(cscale(zt, zt_factor), i_if);
       end
     revision++;

@@ -54,21 +54,53 @@ def path_gain(params, path, k, code):
     return g
 
 
+RETURN = 40
+IF_HZ = 5e6
+
+
+def commutation(params, path, to_plus):
+    period = 1 / params["flo"]
+    plus, minus = QUADS[path]
+    first = params[f"lo{plus}_rise"] if to_plus else params[f"lo{plus}_fall"]
+    second = params[f"lo{minus}_fall"] if to_plus else params[f"lo{minus}_rise"]
+    gap = (second - first + period / 2) % period - period / 2
+    return first + gap / 2
+
+
+def node(params, path):
+    """The path node's conductance and capacitance, fitted to its four admittances."""
+    flo = params["flo"]
+    points = []
+    for q in (1, 3):
+        points.append((2 * math.pi * (q * flo + IF_HZ), complex_param(params, f"y_{path}_h{q}_p")))
+        points.append((-2 * math.pi * (q * flo - IF_HZ), complex_param(params, f"y_{path}_h{q}_m").conjugate()))
+    conductance = sum(y.real for _, y in points) / 4
+    capacitance = sum(w * y.imag for w, y in points) / sum(w * w for w, _ in points)
+    return conductance, capacitance
+
+
 def v_if(params, k, code0, code90):
     """The model's equations, written again with complex numbers."""
+    flo = params["flo"]
+    period = 1 / flo
     current = {"a": path_gain(params, "a", k, code0), "b": path_gain(params, "b", k, 32),
                "c": path_gain(params, "c", k, code90)}
     z_x = {0: complex_param(params, "zx_h0"), 2: complex_param(params, "zx_h2_p"),
            -2: complex_param(params, "zx_h2_m").conjugate(), 4: complex_param(params, "zx_h4_p"),
            -4: complex_param(params, "zx_h4_m").conjugate()}
+    reference = 4 * flo + IF_HZ
+    for m in range(6, RETURN + 1, 2):
+        z_x[m] = complex(z_x[4].real, z_x[4].imag * reference / (m * flo + IF_HZ))
+        z_x[-m] = complex(z_x[4].real, z_x[4].imag * reference / (m * flo - IF_HZ)).conjugate()
     i_if = sum(switching(params, p, -k) * current[p] for p in "abc")
-    v_x = {m: z_x[m] * sum(switching(params, p, m - k) * current[p] for p in "abc") for m in z_x}
-    for p in "abc":
-        y_out = {1: complex_param(params, f"y_{p}_h1_p"), -1: complex_param(params, f"y_{p}_h1_m").conjugate(),
-                 3: complex_param(params, f"y_{p}_h3_p"), -3: complex_param(params, f"y_{p}_h3_m").conjugate()}
-        for q in y_out:
-            v_p = sum(switching(params, p, q - m) * v_x[m] for m in v_x)
-            i_if -= switching(params, p, -q) * y_out[q] * v_p
+    for m in z_x:
+        v_x = z_x[m] * sum(switching(params, p, m - k) * current[p] for p in "abc")
+        for p in "abc":
+            conductance, capacitance = node(params, p)
+            sampled = sum(cmath.exp(1j * m * 2 * math.pi * flo * commutation(params, p, side)) for side in (True, False))
+            i_if -= 2 * capacitance / period * sampled * v_x
+            if m == 0:
+                i_if -= complex(conductance, 2 * math.pi * IF_HZ * capacitance) * v_x
     return complex_param(params, "zt") * i_if
 
 
@@ -136,6 +168,11 @@ def test_equations_with_every_term(tmp_path):
         if name.startswith(("g_", "s_", "y_", "zx_", "zt")):
             params[name] = params[name] * generator.uniform(0.8, 1.2) + generator.gauss(0, 0.1) * abs(
                 params[name.replace("_im", "_re")])
+            # a path node is capacitive, and the virtual ground above 4 fLO too
+            if name.startswith("y_") and name.endswith("_im"):
+                params[name] = abs(params[name])
+            if name.startswith("zx_h4") and name.endswith("_im"):
+                params[name] = -abs(params[name])
         elif name.startswith("lo") and name != "lo0_rise":
             params[name] = (params[name] + generator.gauss(0, 0.02 * period)) % period
     codes = [(32, 32), (0, 63), (63, 0), (17, 45)]

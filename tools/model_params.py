@@ -246,7 +246,7 @@ def evaluate(parameter_file, codes, folder):
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "codes.txt"
     listing.write_text("".join(f"{c0} {c90}\n" for c0, c90 in codes))
-    result = subprocess.run(["bash", str(ROOT / "tools" / "model_eval.sh"), str(parameter_file), str(listing)],
+    result = subprocess.run(["bash", str(ROOT / "tools" / "model_eval.sh"), str(Path(parameter_file).resolve()), str(listing.resolve())],
                             cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     (folder / "model_eval.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -99,7 +99,7 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 
 ## The behavioural model
 
-The model (`model/`, real-number SystemVerilog run in Icarus) works on phasors. For a tone at K fLO + IF (K = 1, 3, 5), each path's current is its transconductance at that frequency, trimmed bit by bit from code 32 with each bit's own complex step. Each quad multiplies its path's current by the Fourier series of its switching function, which is built from the rising and falling edges of its two LO lines. The term at -K lands on the IF. The terms at 0, +-2 fLO and +-4 fLO sum on the shared virtual ground and develop a voltage across Z_x, which each quad commutates back to its path node at fLO +- IF and 3 fLO +- IF, where the path's output admittance turns it into a current that is commutated again and subtracted at the IF (R5, R16). The TIA's transimpedance at the IF gives V_IF[K]. The bench ADC passes the calibration tone's phasor through the 20 kHz coupling and the 10 MHz Butterworth filter, adds the IF offset and a seeded Gaussian noise, and rounds to 14 bits over +-1 V. The model is linear and in steady state, so a code acts at once.
+The model (`model/`, real-number SystemVerilog run in Icarus) works on phasors. For a tone at K fLO + IF (K = 1, 3, 5), each path's current is its transconductance at that frequency, trimmed bit by bit from code 32 with each bit's own complex step. Each quad multiplies its path's current by the Fourier series of its switching function, which is built from the rising and falling edges of its two LO lines. The term at -K lands on the IF. The terms at the even harmonics up to 40 fLO sum on the shared virtual ground and develop a voltage across Z_x (measured at IF, 2 fLO +- IF and 4 fLO +- IF, and taken as its resistance plus a capacitance above that). Each path node holds a capacitance, fitted to its output admittance at fLO +- IF and 3 fLO +- IF. At every commutation the node's voltage steps from -v_x to +v_x or back, and the charge 2 C v_x flows through the switches that have just closed into the virtual ground, with the same sign either way. So each quad samples v_x twice a period and returns those samples to the IF, and the node's conductance returns the IF part of v_x (R5, R16). The TIA's transimpedance at the IF gives V_IF[K]. The bench ADC passes the calibration tone's phasor through the 20 kHz coupling and the 10 MHz Butterworth filter, adds the IF offset and a seeded Gaussian noise, and rounds to 14 bits over +-1 V. The model is linear and in steady state, so a code acts at once.
 
 Every parameter comes from one ngspice deck, `benches/model_params.sp`, run by the model's command benches through the corner's header and the leaf cells with the core extracted. It places the divider, the array, the mixer, the TIA and the bias block in the order of `druhm_i` and puts nothing with mismatch ahead of them, so the kit draws the same mismatch for those blocks as in the whole channel with the same seed. We checked this on seed 7 at tt: the threshold voltage of devices in the divider, the array, the TIA and the bias block printed the same to seven digits in that deck and in the channel deck (the mixer's devices sit at other terminal voltages, so their threshold differs, but the blocks after it match). seed_cal relies on this to take a seed's own values. Note that ngspice keeps the first `.option seed` that it reads, and the sign-off header carries one, so the mismatch runs of model_cal put their own seed ahead of the header.
 
@@ -109,11 +109,13 @@ model_cal draws its 200 dies from ten mismatch runs of the parameter deck (ngspi
 
 ## Model against transistors
 
-At codes far from the null the model follows the transistors. In model_agree at tt (sign-off simulation of this revision's benches, schematic with the extracted core) the three codes read 33.9 to 37.9 dBc on transistors and agree with the model within 1.9 dB at both fLO. The trim steps agree too: from code 32 to (52, 32) and to (32, 8) at 120 MHz the transistor H3 vector moved by 1.17% and 1.52% of the fundamental, 89.3 deg apart, against 1.24% and 1.48%, 89.5 deg apart, in the model.
+The first version of the model returned v_x through each path's admittance as a phasor product truncated at 3 fLO +- IF. It followed the transistors at codes far from the null (model_agree at tt, 1.9 dB) and its trim steps agreed within 5%, but near the null it missed a residual of about 0.3% of the fundamental: 69.9 dBc at code 32, tt, 120 MHz, where the channel reads 47.7 dBc. Its search then picked codes near 32, and the channel read 46.1 to 48.5 dBc there for the two seeds of seed_cal.
 
-Near the null the model misses a residual. At code 32 and tt, 120 MHz the model gives 69.9 dBc and the channel 47.7 dBc (50.5 dBc with the default trtol), a missing H3 vector of about 0.3% of the fundamental. Without the virtual-ground term the model gives 56.7 dBc, so the term is of the right size but cancels the ratio error (7/5 against the square root of 2) where the transistors add to it. Adding 100 fF to each path node (140 fF on path B) moved the transistor residual by 0.06% of the fundamental, 2.5 times the model's prediction and 62 deg away from it, so the first-order term does not describe the mechanism. The coupling between paths through the shared RF input is 2% of each path's own admittance (AC at 3 fLO + IF), too small to explain it, and the LO edges at the mixer gates in the channel run agree with those of the parameter deck within 6 ps, as far as that run's 0.1 ns output grid shows, where about 11 ps on one quad would be needed. The cause is not found yet.
+A linear copy of the channel with ideal switches, outside the project (paths as current sources with their node conductance and capacitance, the quads as abrupt switches with the LO edges, C_x and a single-pole op-amp with R_F and C_F), read 47.8 dBc at code 32, so the residual needs no transistor effect. Without the node capacitance it read 55.7 dBc, the 7/5 ratio error alone, and with a 16 ps overlap of the LO lines 46.6 dBc. The truncated phasor product cannot represent the charge that a node shares at each commutation, because the product of two functions that jump at the same instants converges to the midpoint. With that charge as a sampled return the model gives 46.7 dBc for the linear copy and 46.5 dBc for the channel at tt, 120 MHz.
 
-The consequence shows in seed_cal. At the codes that the model's search picks, the channel reads 46.1 to 48.5 dBc on transistors for the two seeds at both fLO, where the model predicts 67 to 72 dBc. The search on the model lands near code 32 because the model sees almost no residual there. hr3_cal is a figure of the model alone, and its 67.7 dBc at tt, 120 MHz holds only for a channel that the model describes.
+With the sampled return, the codes that the search picks for seed 1 at 40 MHz (31, 26) read about 58 dBc on transistors (58.5 and 57.9 dBc in the two windows of a 0.5 us pair, a run that the channel bench would void), where the phasor model's codes (29, 34) read 47.6 dBc. At the far codes of model_agree the sampled return reads 0.9 to 1.2 dB high at 40 MHz and up to 3.0 dB high along c90 at 120 MHz, where the phasor model was within 1.9 dB. The finite LO edges and their overlap leave part of each node's charge on the node, which the abrupt-switch picture does not, and that share is not taken from a block bench yet.
+
+The sign-off run's figures are in the README and the datasheet.
 
 ## Calibration logic
 
@@ -161,3 +163,4 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 | Mismatch runs of the parameter deck with different seeds gave the same die | ngspice keeps the first `.option seed` it reads, and the header carries seed 1 | The run's seed goes ahead of the header |
 | String tests in an ngspice control loop (`if $side = m`) always took one branch | The control language compares vectors, and `m` is not one | Loops run over numbers and set the name in each branch |
 | Two slips meant as the planted start-up fault did not fail the start-up row at tt, 40 MHz: one unit side's 150 kohm drawn 1.5 Mohm (0.55 us) and the nfet gate feed's 3.6 kohm drawn 360 kohm (0.24 us) | The first loop still settles within the run, and the nfet gates follow vbn through their own capacitances | The planted fault draws the pfet gate's 1 pF coupling capacitor at 100 pF, which leaves gpap drifting 15 mV in the last window, so the run is void |
+| The model read 69.9 dBc at code 32 (tt, 120 MHz) where the channel reads 47.7 dBc, and its search left the channel near its nominal HR3 | Its return through the path nodes was a phasor product truncated at 3 fLO, which cannot hold the charge that each node shares with the virtual ground at a commutation | The return is that charge, sampled at each quad's commutations, with v_x up to 40 fLO |
