@@ -196,9 +196,11 @@ def test_settle_takes_the_lo_when_it_is_later(tmp_path):
     assert passing(tmp_path, flo=40e6)["settle_us"] == pytest.approx(0.6, abs=0.01)
 
 
-def test_unsettled_startup_is_void(tmp_path):
+def test_unsettled_startup_takes_the_whole_run(tmp_path):
+    # a node still moving at the end has not started up within the run
     startup_table(tmp_path, settle=(0.2e-6, 2.0e-6))
-    assert "v(xdut.xgm.gnn)" in voided(tmp_path, flo=40e6)
+    values = passing(tmp_path, flo=40e6)
+    assert values == {"settle_us": pytest.approx(1.0, abs=1e-6)}
 
 
 def test_no_startup_figure_at_120_mhz(tmp_path):

@@ -85,6 +85,10 @@ def lo_frequency(path, vdd):
     return (len(edges) - 1) / float(edges[-1] - edges[0])
 
 
+class Unsettled(MeasureError):
+    """A watched node still drifts in the last window of a run."""
+
+
 def steady(path, flo, vdd):
     """Supply current and worst drift over the last IF period of one run, whose LO must be legal in both windows."""
     names, data = read_table(path)
@@ -105,12 +109,12 @@ def steady(path, flo, vdd):
             smooth = lo_average(node_values(names, data, node), flo, dt)
             change = abs(drift(t, smooth, final, float(t[-1]), dt))
             if change > BAND_V:
-                raise MeasureError(f"{node} drifts {change * 1e3:.1f} mV across the last window, so the run is void")
+                raise Unsettled(f"{node} drifts {change * 1e3:.1f} mV across the last window, so the run is void")
             worst = max(worst, change)
         lines = [column(names, data, name) for name in LO]
         lo_legal_time(t, lines, vdd / 2, start)
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+        raise type(error)(f"{path}: {error}") from None
     return supply, worst
 
 
@@ -160,11 +164,21 @@ def pair_figures(directory, flo, vdd):
 
 
 def startup_figures(directory, flo, vdd):
-    """Gain, start-up and their checks from the one run at 40 MHz."""
+    """Gain, start-up and their checks from the one run at 40 MHz.
+
+    A node that still drifts at the end has not started up within the run, so
+    the start-up time is at least the run's length, which is printed alone:
+    the gain and the current of such a run are not figures of a settled channel.
+    """
     path = os.path.join(directory, STARTUP)
-    start = last_windows(read_table(path)[1][:, 0], IF_HZ, 1)[0]
+    times = read_table(path)[1][:, 0]
+    start = last_windows(times, IF_HZ, 1)[0]
     fund = differential_tone(path, "v(ifp)", "v(ifn)", IF_HZ, start, 1)
-    supply, drift_worst = steady(path, flo, vdd)
+    try:
+        supply, drift_worst = steady(path, flo, vdd)
+    except Unsettled as error:
+        print(f"channel_post: {error}; the start-up time is at least the run's length", file=sys.stderr)
+        return [("settle_us", float(times[-1]) * 1e6)]
     return [
         ("gain_db", decibels(abs(fund) / EMF_V)),
         ("idd_ma", supply * 1e3),

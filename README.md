@@ -24,36 +24,59 @@ Every subcircuit carries the prefix `druhm_`. The transistors of the transconduc
 
 ## Results
 
-Figures from `make test` on a clean clone of revision 4092917 (`.ci/run`, exit 0, 1606 s on eight cores), read from its `build/signoff/druhm/spec/table.md` and `build/signoff/druhm_gm_core/spec/values.csv`. They are schematic simulations in ngspice with the kit's models, except `druhm_gm_core`, which is its extracted layout. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source.
+Figures from `make test` on a clean clone of revision 37c318d (`.ci/run` with an empty HOME, 6191 s; it ended in SIGNOFF FAIL, see below), read from its `build/signoff/druhm/spec/values.csv` and `build/signoff/druhm_gm_core/spec/values.csv`. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
 
-| Row | Limit | Worst | Range over corners | Where worst |
+The rows of the specification:
+
+| Row | Limit | Worst | Range | Where worst | From |
+|---|---|---|---|---|---|
+| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt | transistors |
+| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.8 | ff | transistors |
+| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 56.1 dBc | 56.1 to 62.6 | seed 1, 120 MHz | transistors |
+| HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 65.6 dBc | 65.6 to 68.1 | ff, 120 MHz | model |
+| HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 48.8 dBc | 48.8 to 55.7 | ss, 120 MHz | model |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 3.02 dB, missed | 0.99 to 3.02 | tt, 120 MHz | model and transistors |
+| The three codes, lowest transistor HR3 | at least 30 dBc | 33.1 dBc | 33.1 to 35.3 | ff, 40 MHz | transistors |
+| The three codes, highest transistor HR3 | at most 45 dBc | 38.3 dBc | 36.7 to 38.3 | ss, 40 MHz | transistors |
+| Model null test, failures | 0 | 0 | 0 | tt | model |
+| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | transistors |
+| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt | transistors |
+| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff | transistors |
+| Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | transistors |
+| CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | transistors |
+| Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 | transistors |
+| Calibration logic's self-checking bench, failed checks | 0 | 0 | 0 | | logic, Icarus |
+| Reset test, outputs unknown after reset | 0 | 0 | 0 | | logic, Icarus |
+| Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 | 0 | | logic, routed |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 5.716 ns | 5.716 | slow | logic, routed |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.135 ns | 0.135 | fast | logic, routed |
+
+The model row that missed, model_err, is on the pending list with its reason: the model reads 39.4 dBc at code (32, 8) at tt, 120 MHz, where the transistors read 36.4 dBc. The other five corner and fLO points agree within 0.99 to 2.35 dB.
+
+Own rows, each on transistors with the core extracted:
+
+| Row | Limit | Worst | Range | Where worst |
 |---|---|---|---|---|
-| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt |
-| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.9 | ff |
-| Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz |
-| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt |
-| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff |
-| Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff |
-| CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff |
-| Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 |
-| Transconductor self-bias loop phase margin (own row) | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
-| Trim carry, in-phase step at 3 fLO, every carry of both paths (own row) | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
-| Trim carry, quadrature part at 3 fLO (own row) | at most 0.25% | 0.15% | 0.04 to 0.15 | tt, 120 MHz |
-| Trim reach, null codes from the nearer end, no mismatch (own row) | at least 8 codes | 30.0 | 30.0 to 30.2 | ff |
-| Trim reach, every one of 30 mismatch seeds at tt (own row) | at least 8 codes | 26.1 | 26.1 to 31.1 | seed 29 |
-| Path gain per unit against path A at 3 fLO, sigma of 30 seeds (own row) | at most 1% | 0.78% | 0.66 to 0.78 | path C |
-| LO edge against lo0's rise, sigma of 30 seeds (own rows, 15 edges) | at most 8.8 ps | 7.2 ps | 4.5 to 7.2 | lo3 falling |
-| Quad timing against quad A at 3 fLO, sigma of 30 seeds (own rows) | at most 4.4 ps | 3.9 ps | 3.1 to 3.9 | quad B |
-| Drawn core, gain per unit of paths B and C against A at 3 fLO (own row, extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
-| Drawn core, phase of paths B and C against A at 3 fLO (own row, extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
+| Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
+| Trim carry, in-phase step at 3 fLO, every carry of both paths | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
+| Trim carry, quadrature part at 3 fLO | at most 0.25% | 0.15% | 0.04 to 0.15 | tt, 120 MHz |
+| Trim reach, null codes from the nearer end, no mismatch | at least 8 codes | 30.0 | 30.0 to 30.2 | ff |
+| Trim reach, every one of 30 mismatch seeds at tt | at least 8 codes | 26.1 | 26.1 to 31.1 | seed 29 |
+| Path gain per unit against path A at 3 fLO, sigma of 30 seeds | at most 1% | 0.78% | 0.66 to 0.78 | path C |
+| LO edge against lo0's rise, sigma of 30 seeds (15 edges) | at most 8.8 ps | 7.2 ps | 4.5 to 7.2 | lo3 falling |
+| Quad timing against quad A at 3 fLO, sigma of 30 seeds | at most 4.4 ps | 3.9 ps | 3.1 to 3.9 | quad B |
+| Drawn core, gain per unit of paths B and C against A at 3 fLO (extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
+| Drawn core, phase of paths B and C against A at 3 fLO (extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, and matches its schematic in LVS (204 devices, 28 ports). The run's verdicts are SIGNOFF OPEN for `druhm` (every failure is a row of the model or the logic, on the pending list) and SIGNOFF PASS for `druhm_gm_core`. Both planted faults of `druhm` and the layout fault of `druhm_gm_core` were caught. The rows of the model and the logic are not measured yet.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In that run `druhm` reached SIGNOFF FAIL: every row was met or on the pending list (the spec check was OPEN, 45 of 46 items), and four of the five planted faults were caught, but the start-up fault (gm_slow_bias) left its run without a start-up figure instead of a failing one, which the faults check does not count. The channel bench now prints the whole run's length as the start-up time of a run whose bias nodes still drift at its end, and the fault then fails the start-up row (checked by `signoff sim` of the patched channel at tt). The drawn core's configuration did not run in that CI run, since `make test` stops at the first failed configuration; `signoff run signoff/druhm_gm_core.toml` on the work tree gave SIGNOFF PASS (DRC and LVS clean, core_gain_match 0.051% and core_phase_match 0.006 deg at worst, its layout fault caught). The full `make test` has not been run again on the final revision.
+
+Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 56.1 and 58.0 dBc at 120 MHz, 58.0 and 62.6 dBc at 40 MHz, against 47.7 dBc at code 32 without mismatch. The model predicts 62.8 to 75.7 dBc for the same codes, so it is optimistic by 4 to 13 dB there. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.6 to 68.1 dBc, where the 21st-lowest die at code 32 reads 43.6 to 45.4 dBc.
 
 Mismatch under the trim is printed by stretch rows and is on the pending list: the in-phase step of bits 3 to 5 spreads with a sigma of 0.06 to 0.17%, and the carry from 31 to 32 with 0.12 to 0.15%, against the 0.05% that would keep three sigma inside the step window.
 
-The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point and 0.5 us long, and must agree within 0.5 dB between the last two IF periods (in the run above they moved by 0.015 to 0.13 dB). Its numerical floor, the movement of the H3 phasor when the same deck is run at reltol 1e-4 (`make floor`), was 97.3 dBc under the fundamental at tt, 120 MHz, on the first drawn core before its trim tiles were redrawn. The 40 MHz run carries the gain and the start-up, and no row judges an HR3 there, so it is not measured.
+The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point and 0.5 us long (0.7 us in seed_cal), and must agree within 0.5 dB between the last two IF periods. In the run above the channel's pairs moved by 0.024 to 0.027 dB and seed_cal's by 0.024 to 0.29 dB. Its numerical floor (`make floor`, reltol 1e-4 against the bench's options) was 97.3 dBc under the fundamental at tt, 120 MHz, on the first drawn core, and has not been repeated on the final one. model_agree runs its pairs at the default trtol, since its codes read 45 dBc or less, where the 62.6 dBc floor of that setting is 17 dB under the smallest H3.
 
-One HR3 figure at tt, 120 MHz costs about 20 CPU-minutes (19.7 in a `signoff sim` of that corner on the first drawn core), against a budget of 5, because the pair needs trtol=1 for the floor and the window agreement. The whole `make test` above took 137.4 CPU-minutes, and 123.9 in a second clean-clone run of revision 67d46c5 with the same figures, against 100 planned and 150 allowed. Both are on the pending list.
+The whole `make test` above took 457.5 CPU-minutes against the 150 allowed, on the pending list as cpu_budget: one HR3 pair at tt, 120 MHz costs about 20 CPU-minutes with trtol=1, seed_cal adds four such pairs (0.7 us long) and model_agree eighteen at the default trtol, and model_cal runs eleven parameter decks a corner and fLO. For its first 40 minutes it shared the machine with an earlier run, which stretched its wall time.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 

@@ -113,7 +113,7 @@ The first version of the model returned v_x through each path's admittance as a 
 
 A linear copy of the channel with ideal switches, outside the project (paths as current sources with their node conductance and capacitance, the quads as abrupt switches with the LO edges, C_x and a single-pole op-amp with R_F and C_F), read 47.8 dBc at code 32, so the residual needs no transistor effect. Without the node capacitance it read 55.7 dBc, the 7/5 ratio error alone, and with a 16 ps overlap of the LO lines 46.6 dBc. The truncated phasor product cannot represent the charge that a node shares at each commutation, because the product of two functions that jump at the same instants converges to the midpoint. With that charge as a sampled return the model gives 46.7 dBc for the linear copy and 46.5 dBc for the channel at tt, 120 MHz.
 
-With the sampled return, the codes that the search picks for seed 1 at 40 MHz (31, 26) read about 58 dBc on transistors (58.5 and 57.9 dBc in the two windows of a 0.5 us pair, a run that the channel bench would void), where the phasor model's codes (29, 34) read 47.6 dBc. At the far codes of model_agree the sampled return reads 0.9 to 1.2 dB high at 40 MHz and up to 3.0 dB high along c90 at 120 MHz, where the phasor model was within 1.9 dB. The finite LO edges and their overlap leave part of each node's charge on the node, which the abrupt-switch picture does not, and that share is not taken from a block bench yet.
+With the sampled return the model finds the transistors' null. In the sign-off run of revision 37c318d (clean clone), seed_cal reads 56.1 and 58.0 dBc at 120 MHz and 58.0 and 62.6 dBc at 40 MHz on transistors at the codes that the model's search picks, where the phasor model's codes had read 46.1 to 48.5 dBc. The model predicts 62.8 to 75.7 dBc for those codes, so it is still optimistic near the null. At the far codes of model_agree it reads 0.99 to 1.23 dB from the transistors at 40 MHz and up to 3.02 dB at 120 MHz, at (32, 8) at tt, where the phasor model was within 1.9 dB. The finite LO edges and their overlap leave part of each node's charge on the node, which the abrupt-switch picture does not, and that share is not taken from a block bench yet.
 
 The sign-off run's figures are in the README and the datasheet.
 
@@ -164,3 +164,4 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 | String tests in an ngspice control loop (`if $side = m`) always took one branch | The control language compares vectors, and `m` is not one | Loops run over numbers and set the name in each branch |
 | Two slips meant as the planted start-up fault did not fail the start-up row at tt, 40 MHz: one unit side's 150 kohm drawn 1.5 Mohm (0.55 us) and the nfet gate feed's 3.6 kohm drawn 360 kohm (0.24 us) | The first loop still settles within the run, and the nfet gates follow vbn through their own capacitances | The planted fault draws the pfet gate's 1 pF coupling capacitor at 100 pF, which leaves gpap drifting 15 mV in the last window, so the run is void |
 | The model read 69.9 dBc at code 32 (tt, 120 MHz) where the channel reads 47.7 dBc, and its search left the channel near its nominal HR3 | Its return through the path nodes was a phasor product truncated at 3 fLO, which cannot hold the charge that each node shares with the virtual ground at a commutation | The return is that charge, sampled at each quad's commutations, with v_x up to 40 fLO |
+| The planted start-up fault voided its start-up run at every corner, and the faults check does not count a row without a figure as caught | The channel bench refused the whole 40 MHz run once a bias node drifted in its last window | A start-up run whose bias nodes still drift at its end prints the run's length (2.5 us) as its start-up time and nothing else, so the row fails with a figure |
