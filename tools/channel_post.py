@@ -109,7 +109,7 @@ def steady(path, flo, vdd):
             smooth = lo_average(node_values(names, data, node), flo, dt)
             change = abs(drift(t, smooth, final, float(t[-1]), dt))
             if change > BAND_V:
-                raise Unsettled(f"{node} drifts {change * 1e3:.1f} mV across the last window, so the run is void")
+                raise Unsettled(f"{node} drifts {change * 1e3:.1f} mV across the last window")
             worst = max(worst, change)
         lines = [column(names, data, name) for name in LO]
         lo_legal_time(t, lines, vdd / 2, start)
@@ -147,8 +147,11 @@ def pair_figures(directory, flo, vdd):
     rejection = [decibels(abs(a) / abs(b)) for a, b in zip(fund, third)]
     movement = abs(rejection[-1] - rejection[-2])
 
-    supply_plus, drift_plus = steady(plus_path, flo, vdd)
-    supply_minus, drift_minus = steady(minus_path, flo, vdd)
+    try:
+        supply_plus, drift_plus = steady(plus_path, flo, vdd)
+        supply_minus, drift_minus = steady(minus_path, flo, vdd)
+    except Unsettled as error:
+        raise MeasureError(f"{error}, so the run is void") from None
     if movement > WINDOW_DB:
         raise MeasureError(
             f"HR3 moves {movement:.2f} dB between the last two IF periods "
@@ -177,7 +180,7 @@ def startup_figures(directory, flo, vdd):
     try:
         supply, drift_worst = steady(path, flo, vdd)
     except Unsettled as error:
-        print(f"channel_post: {error}; the start-up time is at least the run's length", file=sys.stderr)
+        print(f"channel_post: {error}, so the start-up time is at least the run's length", file=sys.stderr)
         return [("settle_us", float(times[-1]) * 1e6)]
     return [
         ("gain_db", decibels(abs(fund) / EMF_V)),

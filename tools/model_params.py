@@ -8,14 +8,13 @@ import subprocess
 from pathlib import Path
 
 from hr import MeasureError, column, read_table, time_column
-from trim_reach import lo_edges
+from trim_reach import lo_edges, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = "abc"
 TRIMMED = "ac"
 BITS = range(6)
 HARMONICS = (1, 3, 5)
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TONE_V = 0.1
 
 
@@ -100,22 +99,7 @@ def simulate_all(runs):
 
 def printed(run_log):
     """Every 'name = number' line that a deck printed, each name once."""
-    found = {}
-    for line in Path(run_log).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasureError(f"{run_log}: {name} = '{field}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{run_log}: {name} is not finite")
-        if name in found:
-            raise MeasureError(f"{run_log}: {name} printed twice")
-        found[name] = value
-    return found
+    return read_figures(run_log)
 
 
 def need(values, name, source):

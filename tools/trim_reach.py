@@ -22,8 +22,8 @@ GAINS = ["ga32", "gb32", "gc32", "ga0", "ga63", "gc0", "gc63"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(path, names):
-    """The deck's own 'name = value' lines, each name exactly once."""
+def read_figures(path, names=None):
+    """The deck's own 'name = value' lines, each name exactly once; every name when names is None."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -31,7 +31,7 @@ def read_figures(path, names):
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
+        if not match or (names is not None and match.group(1) not in names):
             continue
         name, field = match.groups()
         try:
@@ -43,7 +43,7 @@ def read_figures(path, names):
         if name in found:
             raise MeasureError(f"{path}: {name} printed twice")
         found[name] = value
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names or [] if name not in found]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     return found
