@@ -21,8 +21,10 @@
 .param tstop = {ramp ? 2.5e-6 : 0.5e-6}
 
 * The control section cannot read a .param, so these sources carry the
-* start-up flag and the step control into it. A bench that reuses this deck
-* for HR3 of 45 dBc or less may set precise to 0.
+* start-up flag and the step control into it. A bench that judges a
+* calibrated H3 sets precise to 2 for reltol 1e-4, because at reltol 1e-3
+* HR3 near 66 dBc wanders by several tenths of a dB from one IF period to
+* the next.
 .param precise = 1
 vflag flag 0 {ramp}
 rflag flag 0 1meg
@@ -76,11 +78,16 @@ radp ifp 0 20k
 cadn ifn 0 2p
 radn ifn 0 20k
 
-* The LO edges need trtol=1. With the default of 7 their timing wanders by
-* picoseconds at ss, and the H3 phasor moves by a vector only 63 dB under the
-* fundamental.
+* The LO edges need trtol=1 at reltol 1e-3. With the default of 7 their
+* timing wanders by picoseconds at ss. At reltol 1e-4 the default will do.
 .options trtol=1
-.tran 0.1n {tstop}
+
+* At 40 MHz the 0.1 ns print step, taken as the step limit, also sets the
+* step between edges. A 0.3 ns limit halves the start-up run and saves 18%
+* of a pair; the start-up figures move by 0.001 dB and 0.02%, and a
+* calibrated seed's HR3 by 0.06 dB. At 120 MHz the edges set the step.
+.param tmax = {flo < 60e6 ? 0.3e-9 : 0.1e-9}
+.tran 0.1n {tstop} 0 {tmax}
 .save v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan)
 + v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag) v(precise)
@@ -95,9 +102,6 @@ let startup = flag
 set startup = "$&startup"
 let precise = precise
 set precise = "$&precise"
-if $precise = 0
-  option trtol=7
-end
 
 if $startup
 * A 10 mV band and the gain need no picosecond LO edges, so the start-up run
@@ -107,12 +111,19 @@ if $startup
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata startup.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
 else
+* A reset restores the options of the netlist, so both runs set their own.
+  if $precise = 2
+    option reltol=1e-4 trtol=7
+  end
   run
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata plus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
 
   alterparam hsign = -1
   reset
+  if $precise = 2
+    option reltol=1e-4 trtol=7
+  end
   run
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata minus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)

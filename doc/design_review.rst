@@ -203,8 +203,10 @@ findings continue the table above.
        of it, and KLU, bypass and a larger step limit did not help.
      - breaks CI's limit on a machine of two cores
      - Runs from the operating point, 0.5 us each, two transients a figure.
-       trtol=1 doubles the cost, so a figure costs about 20 CPU-minutes,
-       which stays on the pending list.
+       trtol=1 doubles the cost, so a figure costs about 16 CPU-minutes at
+       120 MHz, which stays on the pending list. At 40 MHz the print step
+       was also the step limit; a 0.3 ns limit halves the 2.5 us start-up
+       run with its figures unchanged.
      - make cpu prints the CPU time of one HR3 figure and of the whole
        make test; both are in the README
      - yes

@@ -85,9 +85,12 @@ module druhm_cal_search (
   assign best0_next  = (keep && !axis) ? c0 : best0;
   assign best90_next = (keep && axis) ? c90 : best90;
 
-  // next direction, axis or pass after a trial that fails or is skipped
-  logic       advance_down, advance_axis, advance_finish;
+  // next direction, axis or pass after a trial that fails, or that
+  // saturation would leave at the best code and is skipped
+  logic       advance, advance_down, advance_axis, advance_finish;
   logic [1:0] advance_pass;
+
+  assign advance = (state == DECIDE && !first && !keep) || (state == PLAN && target == best_axis);
 
   always_comb begin
     advance_down   = 1'b0;
@@ -163,29 +166,15 @@ module druhm_cal_search (
           c0     <= best0_next;
           c90    <= best90_next;
           first  <= 1'b0;
+          state  <= PLAN;
           if (first || keep) begin
             best_power <= power;
             moved      <= moved | keep;
-            state      <= PLAN;
-          end else begin
-            down  <= advance_down;
-            axis  <= advance_axis;
-            pass  <= advance_pass;
-            moved <= 1'b0;
-            done  <= advance_finish;
-            state <= PLAN;
-            if (advance_finish)
-              state <= FINISHED;
-          end
-          if (measurements == MEASUREMENTS) begin
-            state <= FINISHED;
-            done  <= 1'b1;
           end
         end
 
-        // A trial that saturation would leave at the best code is skipped.
         PLAN:
-          if (target != best_axis) begin
+          if (!advance) begin
             if (axis)
               c90 <= target;
             else
@@ -193,15 +182,6 @@ module druhm_cal_search (
             count <= '0;
             power <= '0;
             state <= MEASURE;
-          end else begin
-            down  <= advance_down;
-            axis  <= advance_axis;
-            pass  <= advance_pass;
-            moved <= 1'b0;
-            done  <= advance_finish;
-            state <= PLAN;
-            if (advance_finish)
-              state <= FINISHED;
           end
 
         FINISHED:
@@ -213,6 +193,22 @@ module druhm_cal_search (
         default:
           state <= IDLE;
       endcase
+
+      if (advance) begin
+        down  <= advance_down;
+        axis  <= advance_axis;
+        pass  <= advance_pass;
+        moved <= 1'b0;
+        done  <= advance_finish;
+        state <= PLAN;
+        if (advance_finish)
+          state <= FINISHED;
+      end
+
+      if (state == DECIDE && measurements == MEASUREMENTS) begin
+        done  <= 1'b1;
+        state <= FINISHED;
+      end
 
       // abort keeps the best codes measured so far
       if (!enable && state != IDLE && state != FINISHED) begin

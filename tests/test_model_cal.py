@@ -168,3 +168,21 @@ def test_parameter_file_refuses_bad_entries(tmp_path):
     with pytest.raises(MeasureError, match="no value for g32_a_h1_re"):
         (tmp_path / "run.log").write_text("flo = 1.2e8\n")
         model_params.block_parameters(tmp_path / "run.log", tmp_path / "lo_edges.txt", 1.8)
+
+
+def test_spice_init_takes_the_sign_off_settings(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=4\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    lines = model_params.spice_init().splitlines()
+    assert lines == ["set ngbehavior=hsa", "set num_threads=4", "set num_threads=1"]
+
+
+def test_spice_init_alone_keeps_one_thread(monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert model_params.spice_init() == "set num_threads=1\n"
+
+
+def test_spice_init_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "absent"))
+    with pytest.raises(MeasureError):
+        model_params.spice_init()

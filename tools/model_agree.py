@@ -17,7 +17,7 @@ def transistor_runs(folder, flo, header, netlist, vdd, codes):
     runs = []
     for c0, c90 in codes:
         deck = model_params.compose(model_params.ROOT / "benches" / "channel.sp", header, netlist, flo,
-                                    overrides={"c0": c0, "c90": c90, "ramp": 0, "precise": 0})
+                                    overrides={"c0": c0, "c90": c90, "ramp": 0})
         runs.append((deck, folder / f"channel_{c0}_{c90}"))
     model_params.simulate_all(runs)
     result = {}

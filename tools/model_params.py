@@ -67,6 +67,21 @@ def compose(body, header, netlist, flo, seed=None, overrides=None):
     return "\n".join(lines) + "\n"
 
 
+def spice_init():
+    """The sign-off's own ngspice settings where it gives them, on one thread.
+    ngspice reads the run folder's .spiceinit ahead of SPICE_USERINIT_DIR, so
+    a folder file without them would parse the kit's models in another mode
+    and several times slower than the sign-off's own runs."""
+    lines = []
+    shared = os.environ.get("SPICE_USERINIT_DIR")
+    if shared:
+        path = Path(shared) / ".spiceinit"
+        if not path.is_file():
+            raise MeasureError(f"SPICE_USERINIT_DIR is set but {path} is missing")
+        lines = path.read_text().splitlines()
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
 def simulate(deck, folder):
     """Runs ngspice on one thread in its own folder; an error fails the run."""
     return simulate_all([(deck, folder)])[0]
@@ -79,10 +94,12 @@ def simulate_all(runs):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(spice_init())
         log = open(folder / "run.log", "w")
-        started.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                      stderr=subprocess.STDOUT)))
+        # Line-buffered, so that a note on stderr cannot split a printed figure.
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        started.append((folder, log, process))
     logs = []
     for folder, log, process in started:
         status = process.wait()

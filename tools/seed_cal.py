@@ -17,9 +17,10 @@ import model_params
 from hr import MeasureError
 
 NOISE_SEED = 7
-# The calibrated H3 is some 10 dB under the nominal one, so the pair runs
-# 0.2 us longer than the channel bench's before its two windows are compared.
-TSTOP_S = 0.7e-6
+# A calibrated seed's H3 lies 20 dB or more under the nominal one. At
+# reltol 1e-3 it wandered by 0.4 dB from one IF period to the next, so the
+# pair runs at reltol 1e-4 (precise 2), 0.6 us each.
+RUN_S = 0.6e-6
 
 
 def pick_codes(parameter_file, folder):
@@ -59,7 +60,8 @@ def main():
         nominal = model_params.rejection_db(model_params.evaluate(parameter_file, [(32, 32)], folder / "model")[(32, 32)])
 
         deck = model_params.compose(model_params.ROOT / "benches" / "channel.sp", header, netlist, flo,
-                                    overrides={"c0": c0, "c90": c90, "ramp": 0, "tstop": TSTOP_S})
+                                    overrides={"c0": c0, "c90": c90, "ramp": 0, "precise": 2,
+                                               "tstop": RUN_S})
         run = folder / "channel"
         model_params.simulate(deck, run)
         measured = channel_post.lo_frequency(str(run / "plus.txt"), vdd)

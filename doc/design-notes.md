@@ -101,7 +101,7 @@ Every stack keeps at least 126 mV of saturation margin, the op-amp tail being th
 
 The model (`model/`, real-number SystemVerilog run in Icarus) works on phasors. For a tone at K fLO + IF (K = 1, 3, 5), each path's current is its transconductance at that frequency, trimmed bit by bit from code 32 with each bit's own complex step. Each quad multiplies its path's current by the Fourier series of its switching function, which is built from the rising and falling edges of its two LO lines. The term at -K lands on the IF. The terms at the even harmonics up to 40 fLO sum on the shared virtual ground and develop a voltage across Z_x (measured at IF, 2 fLO +- IF and 4 fLO +- IF, and taken as its resistance plus a capacitance above that). Each path node holds a capacitance, fitted to its output admittance at fLO +- IF and 3 fLO +- IF. At every commutation the node's voltage steps from -v_x to +v_x or back, and the charge 2 C v_x flows through the switches that have just closed into the virtual ground, with the same sign either way. So each quad samples v_x twice a period and returns those samples to the IF, and the node's conductance returns the IF part of v_x (R5, R16). The TIA's transimpedance at the IF gives V_IF[K]. The bench ADC passes the calibration tone's phasor through the 20 kHz coupling and the 10 MHz Butterworth filter, adds the IF offset and a seeded Gaussian noise, and rounds to 14 bits over +-1 V. The model is linear and in steady state, so a code acts at once.
 
-Every parameter comes from one ngspice deck, `benches/model_params.sp`, run by the model's command benches through the corner's header and the leaf cells with the core extracted. It places the divider, the array, the mixer, the TIA and the bias block in the order of `druhm_i` and puts nothing with mismatch ahead of them, so the kit draws the same mismatch for those blocks as in the whole channel with the same seed. We checked this on seed 7 at tt: the threshold voltage of devices in the divider, the array, the TIA and the bias block printed the same to seven digits in that deck and in the channel deck (the mixer's devices sit at other terminal voltages, so their threshold differs, but the blocks after it match). seed_cal relies on this to take a seed's own values. Note that ngspice keeps the first `.option seed` that it reads, and the sign-off header carries one, so the mismatch runs of model_cal put their own seed ahead of the header.
+Every parameter comes from one ngspice deck, `benches/model_params.sp`, run by the model's command benches through the corner's header and the leaf cells with the core extracted. It places the divider, the array, the mixer, the TIA and the bias block in the order of `druhm_i` and puts nothing with mismatch ahead of them, so the kit draws the same mismatch for those blocks as in the whole channel with the same seed. We checked this on seed 7 at tt: the threshold voltage of devices in the divider, the array, the TIA and the bias block printed the same to seven digits in that deck and in the channel deck (the mixer's devices sit at other terminal voltages, so their threshold differs, but the blocks after it match). With the sign-off's own ngspice settings, seed 1 at tt gives the same threshold shift (delvto) to ten digits in both decks for a core nfet and a steering switch of the array, a divider pfet, an op-amp input device and the bias diode. seed_cal relies on this to take a seed's own values. The model's decks run with the sign-off's ngspice settings (compatibility mode hsa among them), because the same seed draws other mismatch without them. Note that ngspice keeps the first `.option seed` that it reads, and the sign-off header carries one, so the mismatch runs of model_cal put their own seed ahead of the header.
 
 The IF noise is an estimate from `.noise` (`benches/if_noise.sp`): the channel at its operating point with the divider in one state, integrated from 20 kHz to 10 MHz. It gives 109 uV rms at tt, 120 MHz, about one LSB, and leaves out the noise folded from the LO harmonics.
 
@@ -113,7 +113,9 @@ The first version of the model returned v_x through each path's admittance as a 
 
 A linear copy of the channel with ideal switches, outside the project (paths as current sources with their node conductance and capacitance, the quads as abrupt switches with the LO edges, C_x and a single-pole op-amp with R_F and C_F), read 47.8 dBc at code 32, so the residual needs no transistor effect. Without the node capacitance it read 55.7 dBc, the 7/5 ratio error alone, and with a 16 ps overlap of the LO lines 46.6 dBc. The truncated phasor product cannot represent the charge that a node shares at each commutation, because the product of two functions that jump at the same instants converges to the midpoint. With that charge as a sampled return the model gives 46.7 dBc for the linear copy and 46.5 dBc for the channel at tt, 120 MHz.
 
-With the sampled return the model finds the transistors' null. In the sign-off run of revision 37c318d (clean clone), seed_cal reads 56.1 and 58.0 dBc at 120 MHz and 58.0 and 62.6 dBc at 40 MHz on transistors at the codes that the model's search picks, where the phasor model's codes had read 46.1 to 48.5 dBc. The model predicts 62.8 to 75.7 dBc for those codes, so it is still optimistic near the null. At the far codes of model_agree it reads 0.99 to 1.23 dB from the transistors at 40 MHz and up to 3.02 dB at 120 MHz, at (32, 8) at tt, where the phasor model was within 1.9 dB. The finite LO edges and their overlap leave part of each node's charge on the node, which the abrupt-switch picture does not, and that share is not taken from a block bench yet.
+With the sampled return the model finds the transistors' null. In the sign-off run of revision 37c318d (clean clone), seed_cal reads 56.1 and 58.0 dBc at 120 MHz and 58.0 and 62.6 dBc at 40 MHz on transistors at the codes that the model's search picks, where the phasor model's codes had read 46.1 to 48.5 dBc. The model predicts 62.8 to 75.7 dBc for those codes, so it is still optimistic near the null. At the far codes of model_agree that run read 0.99 to 1.23 dB between model and transistors at 40 MHz and up to 3.02 dB at 120 MHz, at (32, 8) at tt. The error was in the transistor runs. They asked for trtol=7 from the control section, and the reset between the two runs of a pair restores the netlist's trtol=1, so the pair did not cancel the first run's numerical error: one vector, the same at the three codes of a corner, 45 dB under the fundamental at tt, 120 MHz. Rerun at trtol=1 (outside the sign-off, on the work tree), the transistors read within 0.58 dB of the model at all 18 far-code points, and model_agree now runs at the channel bench's own step control.
+
+Near the null the model holds. Whole-channel pairs at trtol=1 on the work tree (tt, 120 MHz, no mismatch) read 69.75 dBc at code (33, 25), where the model's search ends and the model predicts 69.21 dBc, and 44.96 dBc at (26, 31), for 44.77 dBc in the model. A straight line through the three far codes of the trtol=7 runs put the transistors' null near (26, 31) instead, which the error above explains. Through the trtol=1 reruns it falls 1.1 to 1.9 codes from the model's null, and the model's residual at code 32 reads about 2 dB high at 40 MHz, which may be part of its optimism at the seeds' codes.
 
 The sign-off run's figures are in the README and the datasheet.
 
@@ -164,4 +166,9 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 | String tests in an ngspice control loop (`if $side = m`) always took one branch | The control language compares vectors, and `m` is not one | Loops run over numbers and set the name in each branch |
 | Two slips meant as the planted start-up fault did not fail the start-up row at tt, 40 MHz: one unit side's 150 kohm drawn 1.5 Mohm (0.55 us) and the nfet gate feed's 3.6 kohm drawn 360 kohm (0.24 us) | The first loop still settles within the run, and the nfet gates follow vbn through their own capacitances | The planted fault draws the pfet gate's 1 pF coupling capacitor at 100 pF, which leaves gpap drifting 15 mV in the last window, so the run is void |
 | The model read 69.9 dBc at code 32 (tt, 120 MHz) where the channel reads 47.7 dBc, and its search left the channel near its nominal HR3 | Its return through the path nodes was a phasor product truncated at 3 fLO, which cannot hold the charge that each node shares with the virtual ground at a commutation | The return is that charge, sampled at each quad's commutations, with v_x up to 40 fLO |
+| The model's own decks took 6.5 s to read the kit's models against 1.7 s in the sign-off's runs, and a seed drew other mismatch there (one calibrated seed, 40 MHz, read 57.97 dBc without the sign-off's settings and 56.99 dBc with them, on the same codes) | ngspice reads a run folder's .spiceinit ahead of the sign-off's, and ours held only the thread count, so the decks ran without the compatibility mode and model checks that the sign-off sets | The folder's .spiceinit repeats the sign-off's settings and adds the thread count |
+| A figure printed by the parameter deck came out split by a note ("g5_a" then "Note: Starting dynamic gmin stepping") and the bench stopped | ngspice buffers its output to a file by blocks and its notes go unbuffered to stderr | ngspice runs under stdbuf -oL, as the sign-off runs it |
+| model_agree read up to 3.02 dB from the model at 120 MHz, with one error vector common to the three codes of a corner | Its pairs set trtol=7 in the control section, and the reset before the second run restores the netlist's options, so the two runs differed in step control and the pair kept the first run's numerical error | model_agree runs at the bench's trtol=1. The bench sets its control options again after the reset, for seed_cal's reltol 1e-4 |
+| A calibrated seed near 66 to 69 dBc wandered by 0.3 to 0.8 dB between IF periods, and a 0.5 us pair at 120 MHz was void | At reltol 1e-3 the numerical noise sits about 94 dB under the fundamental at 40 MHz, 25 dB under such an H3 | seed_cal's pairs run at reltol 1e-4 with trtol 7: windows within 0.19 to 0.27 dB after 0.6 us at tt, for about the cost of trtol 1 |
+| The 2.5 us start-up run cost 13 CPU-minutes at 40 MHz | The 0.1 ns print step is also ngspice's default step limit, which sets the step between the clock edges at 40 MHz | A 0.3 ns step limit at 40 MHz: 6.4 CPU-minutes, settle time unchanged, gain 0.001 dB and current 0.02% off; a 40 MHz pair costs 18% less and a calibrated seed's HR3 moved 0.06 dB. At 120 MHz it saves nothing |
 | The planted start-up fault voided its start-up run at every corner, and the faults check does not count a row without a figure as caught | The channel bench refused the whole 40 MHz run once a bias node drifted in its last window | A start-up run whose bias nodes still drift at its end prints the run's length (2.5 us) as its start-up time and nothing else, so the row fails with a figure |
