@@ -24,7 +24,7 @@ Every subcircuit carries the prefix `druhm_`. The transistors of the transconduc
 
 ## Results
 
-Figures from `make test` on a clean clone of revision 37c318d (`.ci/run` with an empty HOME, 6191 s; it ended in SIGNOFF FAIL, see below), read from its `build/signoff/druhm/spec/values.csv` and `build/signoff/druhm_gm_core/spec/values.csv`. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
+Figures from `make test` on a clean clone of revision 1293f94 (`.ci/run` with an empty HOME, 6240 s; it ended in SIGNOFF FAIL because the calibration logic's flow ran past its time-out, see below), read from its `build/signoff/druhm/spec/values.csv`, and from `signoff run signoff/druhm_gm_core.toml` on revision c5965c3 in the work tree for the drawn core. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
 
 The rows of the specification:
 
@@ -32,12 +32,12 @@ The rows of the specification:
 |---|---|---|---|---|---|
 | HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt | transistors |
 | HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.8 | ff | transistors |
-| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 56.1 dBc | 56.1 to 62.6 | seed 1, 120 MHz | transistors |
-| HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 65.6 dBc | 65.6 to 68.1 | ff, 120 MHz | model |
-| HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 48.8 dBc | 48.8 to 55.7 | ss, 120 MHz | model |
-| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 3.02 dB, missed | 0.99 to 3.02 | tt, 120 MHz | model and transistors |
-| The three codes, lowest transistor HR3 | at least 30 dBc | 33.1 dBc | 33.1 to 35.3 | ff, 40 MHz | transistors |
-| The three codes, highest transistor HR3 | at most 45 dBc | 38.3 dBc | 36.7 to 38.3 | ss, 40 MHz | transistors |
+| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 64.6 dBc | 64.6 to 68.8 | seed 1, 120 MHz | transistors |
+| HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 65.8 dBc | 65.8 to 68.0 | ff, 120 MHz | model |
+| HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 46.7 dBc | 46.7 to 55.7 | ss, 120 MHz | model |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.62 dB | 0.41 to 0.62 | ff, 40 MHz | model and transistors |
+| The three codes, lowest transistor HR3 | at least 30 dBc | 32.5 dBc | 32.5 to 33.5 | ff, 120 MHz | transistors |
+| The three codes, highest transistor HR3 | at most 45 dBc | 39.5 dBc | 37.9 to 39.5 | ss, 120 MHz | transistors |
 | Model null test, failures | 0 | 0 | 0 | tt | model |
 | Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | transistors |
 | Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt | transistors |
@@ -47,11 +47,11 @@ The rows of the specification:
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 | transistors |
 | Calibration logic's self-checking bench, failed checks | 0 | 0 | 0 | | logic, Icarus |
 | Reset test, outputs unknown after reset | 0 | 0 | 0 | | logic, Icarus |
-| Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 | 0 | | logic, routed |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 5.716 ns | 5.716 | slow | logic, routed |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.135 ns | 0.135 | fast | logic, routed |
+| Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 (see below) | 0 | | logic, routed |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 6.476 ns (see below) | 6.476 | slow | logic, routed |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.142 ns (see below) | 0.142 | fast | logic, routed |
 
-The model row that missed, model_err, is on the pending list with its reason: the model reads 39.4 dBc at code (32, 8) at tt, 120 MHz, where the transistors read 36.4 dBc. The other five corner and fLO points agree within 0.99 to 2.35 dB.
+In the previous sign-off run model_err read up to 3.02 dB. The error was in the transistor pairs, whose second run had lost the step control that the first run set (a reset restores the netlist's options), so the pair kept the first run's numerical error. At the channel bench's own trtol=1 the model now agrees within 0.62 dB at every corner and fLO, with the model itself unchanged.
 
 Own rows, each on transistors with the core extracted:
 
@@ -68,15 +68,15 @@ Own rows, each on transistors with the core extracted:
 | Drawn core, gain per unit of paths B and C against A at 3 fLO (extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
 | Drawn core, phase of paths B and C against A at 3 fLO (extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In that run `druhm` reached SIGNOFF FAIL: every row was met or on the pending list (the spec check was OPEN, 45 of 46 items), and four of the five planted faults were caught, but the start-up fault (gm_slow_bias) left its run without a start-up figure instead of a failing one, which the faults check does not count. The channel bench now prints the whole run's length as the start-up time of a run whose bias nodes still drift at its end, and the fault then fails the start-up row (checked by `signoff sim` of the patched channel at tt). The drawn core's configuration did not run in that CI run, since `make test` stops at the first failed configuration; `signoff run signoff/druhm_gm_core.toml` on the work tree gave SIGNOFF PASS (DRC and LVS clean, core_gain_match 0.051% and core_phase_match 0.006 deg at worst, its layout fault caught). The full `make test` has not been run again on the final revision.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In that run `druhm` reached SIGNOFF FAIL on one cause: the stock flow of the calibration logic had not finished after its 30-minute time-out. It started late in the run, while the transistor benches kept the machine's eight cores at a load of 14 to 15, and was stopped in detailed routing. Every other row was met (43 of 46 items of the spec check, the three unmeasured ones being the flow's) and all five planted faults were caught. The flow rows above come from `signoff sim signoff/druhm.toml cal_flow` on revision c5965c3, which raises that time-out to 60 minutes and those of model_agree and seed_cal (43 and 49 minutes under that load) to 120; the RTL and the flow script are those of the CI run. The drawn core's configuration did not run in the CI run, since `make test` stops at the first failed configuration; `signoff run signoff/druhm_gm_core.toml` on revision c5965c3 gave SIGNOFF PASS (DRC and LVS clean, core_gain_match 0.051% and core_phase_match 0.006 deg at worst, its layout fault caught). The full `make test` has not been run again on the final revision.
 
-Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 56.1 and 58.0 dBc at 120 MHz, 58.0 and 62.6 dBc at 40 MHz, against 47.7 dBc at code 32 without mismatch. The model predicts 62.8 to 75.7 dBc for the same codes, so it is optimistic by 4 to 13 dB there. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.6 to 68.1 dBc, where the 21st-lowest die at code 32 reads 43.6 to 45.4 dBc.
+Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.6 and 66.0 dBc at 120 MHz, 66.2 and 68.8 dBc at 40 MHz, against 47.7 dBc at code 32 without mismatch. The model predicts 63.6 to 72.0 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.8 to 68.0 dBc, where the 21st-lowest die at code 32 reads 43.2 to 45.4 dBc.
 
 Mismatch under the trim is printed by stretch rows and is on the pending list: the in-phase step of bits 3 to 5 spreads with a sigma of 0.06 to 0.17%, and the carry from 31 to 32 with 0.12 to 0.15%, against the 0.05% that would keep three sigma inside the step window.
 
-The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point and 0.5 us long (0.7 us in seed_cal), and must agree within 0.5 dB between the last two IF periods. In the run above the channel's pairs moved by 0.024 to 0.027 dB and seed_cal's by 0.024 to 0.29 dB. Its numerical floor (`make floor`, reltol 1e-4 against the bench's options) was 97.3 dBc under the fundamental at tt, 120 MHz, on the first drawn core, and has not been repeated on the final one. model_agree runs its pairs at the default trtol, since its codes read 45 dBc or less, where the 62.6 dBc floor of that setting is 17 dB under the smallest H3.
+The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point, and must agree within 0.5 dB between the last two IF periods. The channel's and model_agree's runs last 0.5 us at trtol=1. seed_cal's calibrated H3, 64 to 69 dBc under the fundamental, wandered by 0.3 to 0.8 dB between IF periods at reltol 1e-3, so its runs last 0.6 us at reltol 1e-4 (trtol 7). In the run above the channel's pairs moved by 0.024 to 0.027 dB and seed_cal's by 0.19 to 0.32 dB. The numerical floor (reltol 1e-4 against the bench's options, the method of `make floor`, run on the work tree) is 99.3 dBc under the fundamental at tt, 120 MHz, for the channel bench, and 99.0 dBc at tt, 40 MHz, for seed_cal's setting on its second seed (against reltol 1e-4 with trtol 1).
 
-The whole `make test` above took 457.5 CPU-minutes against the 150 allowed, on the pending list as cpu_budget: one HR3 pair at tt, 120 MHz costs about 20 CPU-minutes with trtol=1, seed_cal adds four such pairs (0.7 us long) and model_agree eighteen at the default trtol, and model_cal runs eleven parameter decks a corner and fLO. For its first 40 minutes it shared the machine with an earlier run, which stretched its wall time.
+The whole `make test` above took 578.9 CPU-minutes against the 150 allowed, on the pending list as cpu_budget. Its CPU time is inflated by the load of 14 to 15 on eight cores; unloaded, one HR3 pair at tt, 120 MHz costs about 16 CPU-minutes, a 2.5 us start-up run 6.4, the flow 16 and a parameter deck about 30 s. The locked rows need 25 whole-channel HR3 pairs (3 in the channel bench, 4 in seed_cal and 18 in model_agree) and six start-up runs (three for the planted start-up fault), some 230 CPU-minutes before anything else.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 

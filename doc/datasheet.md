@@ -81,7 +81,7 @@ The codes hold while cal_en stays high and after it falls. A fall of cal_en clea
 
 ## Electrical characteristics
 
-Figures from druhm rows: make test on a clean clone of revision 37c318d; druhm_gm_core rows: signoff run on the work tree, whose core files are those of revision ef1e6ab, read from `build/signoff_ci/druhm/spec/values.csv` and `build/signoff_ci/druhm_gm_core/spec/values.csv`. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source, at trim code 32 and without mismatch unless a row says otherwise. For a lower limit the worst value is the smallest, and for an upper limit the largest.
+Figures from druhm rows: make test on a clean clone of revision 1293f94; druhm_gm_core rows: signoff run on revision c5965c3 in the work tree, read from `build/signoff_ci/druhm/spec/values.csv` and `build/signoff_ci/druhm_gm_core/spec/values.csv`. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source, at trim code 32 and without mismatch unless a row says otherwise. For a lower limit the worst value is the smallest, and for an upper limit the largest.
 
 | Row | Limit | Worst | Range | Where worst | Netlist |
 |---|---|---|---|---|---|
@@ -93,17 +93,17 @@ Figures from druhm rows: make test on a clean clone of revision 37c318d; druhm_g
 | Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | schematic with the extracted core |
 | CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | schematic with the extracted core |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 cycles | 5 cycles | 0 to 5 | tt, state 9 | schematic with the extracted core |
-| HR3 after calibration, fixed mismatch seeds, at the codes of the model's search, typical | at least 46 dBc | 56.1 dBc | 56.1 to 62.6 | tt, 120 MHz, seed 1 | schematic with the extracted core |
-| HR3 after calibration, 200 mismatch seeds, 90% of seeds | at least 55 dBc | 65.6 dBc | 65.6 to 68.1 | ff, 120 MHz | model |
-| Model against transistors, largest HR3 difference over three codes | at most 3 dB | missed, 3.02 dB | 0.991 to 3.02 | tt, 120 MHz | model and schematic with the extracted core |
-| The three compared codes, lowest HR3 on transistors | at least 30 dBc | 33.1 dBc | 33.1 to 35.3 | ff, 40 MHz | model and schematic with the extracted core |
-| The three compared codes, highest HR3 on transistors | at most 45 dBc | 38.3 dBc | 36.7 to 38.3 | ss, 40 MHz | model and schematic with the extracted core |
+| HR3 after calibration, fixed mismatch seeds, at the codes of the model's search, typical | at least 46 dBc | 64.6 dBc | 64.6 to 68.8 | tt, 120 MHz, seed 1 | schematic with the extracted core |
+| HR3 after calibration, 200 mismatch seeds, 90% of seeds | at least 55 dBc | 65.8 dBc | 65.8 to 68.0 | ff, 120 MHz | model |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.621 dB | 0.411 to 0.621 | ff, 40 MHz | model and schematic with the extracted core |
+| The three compared codes, lowest HR3 on transistors | at least 30 dBc | 32.5 dBc | 32.5 to 33.5 | ff, 120 MHz | model and schematic with the extracted core |
+| The three compared codes, highest HR3 on transistors | at most 45 dBc | 39.5 dBc | 37.9 to 39.5 | ss, 120 MHz | model and schematic with the extracted core |
 | Model test, calibrated gain ratio nulls H3 for phase errors in both orders | at most 0 failures | 0 failures | 0 | tt | model |
 | Calibration logic bench around the model, failed checks | at most 0 failures | 0 failures | 0 | tt | logic |
 | Calibration logic reset test, unknown outputs after reset | at most 0 outputs | 0 outputs | 0 | tt | logic |
-| Calibration logic flow, routing DRC and antenna violations | at most 0 violations | 0 violations | 0 | tt | logic |
-| Calibration logic flow, worst setup slack, 5% derate | at least 0 ns | 5.72 ns | 5.72 | tt | logic |
-| Calibration logic flow, worst hold slack, 5% derate | at least 0 ns | 0.135 ns | 0.135 | tt | logic |
+| Calibration logic flow, routing DRC and antenna violations | at most 0 violations | not measured |  |  | logic |
+| Calibration logic flow, worst setup slack, 5% derate | at least 0 ns | not measured |  |  | logic |
+| Calibration logic flow, worst hold slack, 5% derate | at least 0 ns | not measured |  |  | logic |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff | schematic with the extracted core |
 | Trim carry, smallest in-phase step at 3 fLO | at least 0.35% | 0.522% | 0.522 to 0.573 | ss, 40 MHz | schematic with the extracted core |
 | Trim carry, largest in-phase step at 3 fLO | at most 0.65% | 0.583% | 0.528 to 0.583 | ff, 120 MHz | schematic with the extracted core |
@@ -119,7 +119,9 @@ Figures from druhm rows: make test on a clean clone of revision 37c318d; druhm_g
 
 Rows not met in this run:
 
-- Model against transistors, largest HR3 difference over three codes: missed at 1 of 6 points, worst 3.02 dB at tt, 120 MHz. Pending: 3.02 dB at tt, 120 MHz, at code (32, 8): 39.38 dBc in the model against 36.37 dBc on transistors (the other five corner and fLO points 0.99 to 2.35 dB). First attempt with the model's sampled-charge return at the path nodes, which finds the transistors' null (58 dBc at a seed's picked codes, 40 MHz) where the earlier phasor return met this row (1.93 dB) but missed the null by some 7 codes.
+- Calibration logic flow, routing DRC and antenna violations: not measured in this run (flow_violations), and not on the pending list.
+- Calibration logic flow, worst setup slack, 5% derate: not measured in this run (flow_setup_slack), and not on the pending list.
+- Calibration logic flow, worst hold slack, 5% derate: not measured in this run (flow_hold_slack), and not on the pending list.
 
 ### Stretch rows
 
@@ -127,7 +129,7 @@ These rows are printed by the sign-off and gate nothing.
 
 | Row | Limit | Worst | Range | Where worst |
 |---|---|---|---|---|
-| HR5 after HR3-optimised calibration, 200 mismatch seeds, 90% of seeds | at least 45 dBc | 48.8 dBc | 48.8 to 55.7 | ss, 120 MHz |
+| HR5 after HR3-optimised calibration, 200 mismatch seeds, 90% of seeds | at least 45 dBc | 46.7 dBc | 46.7 to 55.7 | ss, 120 MHz |
 | Path gain per unit against path A, at fLO and 3 fLO | at most 0.5% | 0.051% | 0.02 to 0.051 | ff, 120 MHz |
 | Path phase against path A, at fLO and 3 fLO | at most 0.3 deg | 0.00604 deg | 0.00245 to 0.00604 | ss, 120 MHz |
 | Unit output resistance at 2 fLO + IF | at least 20 kohm | 27.7 kohm | 27.7 to 30.3 | ff, 40 MHz |
@@ -147,12 +149,12 @@ HR3 in dBc over 200 mismatch seeds at code 32 and after the search, from model_c
 
 | Corner | fLO | Before, 10% | Before, median | After, 10% | After, median | After, worst | HR5 after, 10% | Most measurements |
 |---|---|---|---|---|---|---|---|---|
-| tt | 40 MHz | 45.4 | 46.7 | 67.2 | 71.4 | 60.5 | 55.5 | 20 |
-| tt | 120 MHz | 44.5 | 46.3 | 67.0 | 71.5 | 63.2 | 50.3 | 21 |
-| ff | 40 MHz | 45.2 | 46.3 | 66.3 | 70.8 | 59.5 | 55.7 | 20 |
-| ff | 120 MHz | 44.7 | 46.0 | 65.6 | 70.5 | 62.5 | 51.2 | 21 |
-| ss | 40 MHz | 45.2 | 47.0 | 68.1 | 71.4 | 65.2 | 54.1 | 21 |
-| ss | 120 MHz | 43.6 | 45.6 | 67.7 | 71.9 | 63.8 | 48.8 | 21 |
+| tt | 40 MHz | 45.4 | 47.2 | 67.3 | 71.0 | 63.2 | 54.7 | 20 |
+| tt | 120 MHz | 44.1 | 46.9 | 67.1 | 71.7 | 62.6 | 49.3 | 21 |
+| ff | 40 MHz | 45.2 | 46.4 | 66.8 | 70.8 | 63.0 | 55.7 | 20 |
+| ff | 120 MHz | 44.7 | 46.6 | 65.8 | 70.6 | 62.0 | 51.7 | 20 |
+| ss | 40 MHz | 45.4 | 47.7 | 67.5 | 71.4 | 64.0 | 53.4 | 21 |
+| ss | 120 MHz | 43.2 | 47.2 | 68.0 | 71.9 | 64.9 | 46.7 | 21 |
 
 ### Model against transistors
 
@@ -160,24 +162,24 @@ HR3 in dBc at the three compared codes without mismatch, from model_agree in the
 
 | Corner | Codes | Transistors | Model | Difference (dB) |
 |---|---|---|---|---|
-| tt, 40 MHz | 10, 54 | 33.9 | 32.7 | -1.21 |
-| tt, 40 MHz | 32, 8 | 37.9 | 39.0 | 1.13 |
-| tt, 40 MHz | 52, 32 | 37.1 | 38.3 | 1.23 |
-| tt, 120 MHz | 10, 54 | 35.3 | 32.8 | -2.50 |
-| tt, 120 MHz | 32, 8 | 36.4 | 39.4 | 3.02 |
-| tt, 120 MHz | 52, 32 | 36.7 | 38.2 | 1.54 |
-| ff, 40 MHz | 10, 54 | 33.1 | 32.1 | -0.942 |
-| ff, 40 MHz | 32, 8 | 37.5 | 38.4 | 0.889 |
-| ff, 40 MHz | 52, 32 | 36.7 | 37.8 | 1.04 |
-| ff, 120 MHz | 10, 54 | 34.1 | 32.3 | -1.79 |
-| ff, 120 MHz | 32, 8 | 36.3 | 38.7 | 2.35 |
-| ff, 120 MHz | 52, 32 | 36.8 | 37.7 | 0.876 |
-| ss, 40 MHz | 10, 54 | 33.9 | 32.9 | -0.991 |
-| ss, 40 MHz | 32, 8 | 38.3 | 39.1 | 0.838 |
-| ss, 40 MHz | 52, 32 | 37.5 | 38.4 | 0.898 |
-| ss, 120 MHz | 10, 54 | 34.6 | 32.9 | -1.71 |
-| ss, 120 MHz | 32, 8 | 37.7 | 39.9 | 2.19 |
-| ss, 120 MHz | 52, 32 | 37.5 | 38.4 | 0.857 |
+| tt, 40 MHz | 10, 54 | 33.3 | 32.7 | -0.576 |
+| tt, 40 MHz | 32, 8 | 38.7 | 39.0 | 0.331 |
+| tt, 40 MHz | 52, 32 | 37.8 | 38.3 | 0.456 |
+| tt, 120 MHz | 10, 54 | 33.0 | 32.8 | -0.2 |
+| tt, 120 MHz | 32, 8 | 39.1 | 39.4 | 0.288 |
+| tt, 120 MHz | 52, 32 | 38.7 | 38.2 | -0.444 |
+| ff, 40 MHz | 10, 54 | 32.7 | 32.1 | -0.621 |
+| ff, 40 MHz | 32, 8 | 37.9 | 38.5 | 0.557 |
+| ff, 40 MHz | 52, 32 | 37.3 | 37.8 | 0.519 |
+| ff, 120 MHz | 10, 54 | 32.5 | 32.3 | -0.188 |
+| ff, 120 MHz | 32, 8 | 38.3 | 38.7 | 0.383 |
+| ff, 120 MHz | 52, 32 | 38.2 | 37.7 | -0.444 |
+| ss, 40 MHz | 10, 54 | 33.5 | 33.0 | -0.589 |
+| ss, 40 MHz | 32, 8 | 38.8 | 39.2 | 0.345 |
+| ss, 40 MHz | 52, 32 | 38.0 | 38.5 | 0.429 |
+| ss, 120 MHz | 10, 54 | 33.2 | 33.1 | -0.176 |
+| ss, 120 MHz | 32, 8 | 39.5 | 39.7 | 0.174 |
+| ss, 120 MHz | 52, 32 | 38.8 | 38.4 | -0.411 |
 
 ### Calibrated seeds on transistors
 
@@ -185,10 +187,10 @@ HR3 in dBc of fixed mismatch seeds at the codes that the model's search picks, f
 
 | Corner | Seed | c0 | c90 | Model | Transistors |
 |---|---|---|---|---|---|
-| tt, 40 MHz | 1 | 31 | 26 | 69.6 | 58.0 |
-| tt, 40 MHz | 2 | 35 | 28 | 75.7 | 62.6 |
-| tt, 120 MHz | 1 | 30 | 26 | 62.8 | 56.1 |
-| tt, 120 MHz | 2 | 35 | 28 | 69.6 | 58.0 |
+| tt, 40 MHz | 1 | 30 | 24 | 69.6 | 66.2 |
+| tt, 40 MHz | 2 | 33 | 24 | 63.5 | 68.8 |
+| tt, 120 MHz | 1 | 30 | 24 | 71.5 | 64.6 |
+| tt, 120 MHz | 2 | 33 | 22 | 72.0 | 66.0 |
 
 ## Plots
 

@@ -113,7 +113,7 @@ The first version of the model returned v_x through each path's admittance as a 
 
 A linear copy of the channel with ideal switches, outside the project (paths as current sources with their node conductance and capacitance, the quads as abrupt switches with the LO edges, C_x and a single-pole op-amp with R_F and C_F), read 47.8 dBc at code 32, so the residual needs no transistor effect. Without the node capacitance it read 55.7 dBc, the 7/5 ratio error alone, and with a 16 ps overlap of the LO lines 46.6 dBc. The truncated phasor product cannot represent the charge that a node shares at each commutation, because the product of two functions that jump at the same instants converges to the midpoint. With that charge as a sampled return the model gives 46.7 dBc for the linear copy and 46.5 dBc for the channel at tt, 120 MHz.
 
-With the sampled return the model finds the transistors' null. In the sign-off run of revision 37c318d (clean clone), seed_cal reads 56.1 and 58.0 dBc at 120 MHz and 58.0 and 62.6 dBc at 40 MHz on transistors at the codes that the model's search picks, where the phasor model's codes had read 46.1 to 48.5 dBc. The model predicts 62.8 to 75.7 dBc for those codes, so it is still optimistic near the null. At the far codes of model_agree that run read 0.99 to 1.23 dB between model and transistors at 40 MHz and up to 3.02 dB at 120 MHz, at (32, 8) at tt. The error was in the transistor runs. They asked for trtol=7 from the control section, and the reset between the two runs of a pair restores the netlist's trtol=1, so the pair did not cancel the first run's numerical error: one vector, the same at the three codes of a corner, 45 dB under the fundamental at tt, 120 MHz. Rerun at trtol=1 (outside the sign-off, on the work tree), the transistors read within 0.58 dB of the model at all 18 far-code points, and model_agree now runs at the channel bench's own step control.
+With the sampled return the model finds the transistors' null. In the sign-off run of revision 37c318d (clean clone), seed_cal reads 56.1 and 58.0 dBc at 120 MHz and 58.0 and 62.6 dBc at 40 MHz on transistors at the codes that the model's search picks, where the phasor model's codes had read 46.1 to 48.5 dBc. The model predicts 62.8 to 75.7 dBc for those codes, so it is still optimistic near the null. At the far codes of model_agree that run read 0.99 to 1.23 dB between model and transistors at 40 MHz and up to 3.02 dB at 120 MHz, at (32, 8) at tt. The error was in the transistor runs. They asked for trtol=7 from the control section, and the reset between the two runs of a pair restores the netlist's trtol=1, so the pair did not cancel the first run's numerical error: one vector, the same at the three codes of a corner, 45 dB under the fundamental at tt, 120 MHz. Rerun at trtol=1 (outside the sign-off, on the work tree), the transistors read within 0.58 dB of the model at all 18 far-code points, and model_agree now runs at the channel bench's own step control. In the sign-off run of revision 1293f94 (clean clone) model_err reads 0.41 to 0.62 dB, and seed_cal reads 64.6 and 66.0 dBc at 120 MHz and 66.2 and 68.8 dBc at 40 MHz, with the model predicting 63.6 to 72.0 dBc for those codes. These are other dies than in the earlier run, because the seed_cal decks now run with the sign-off's ngspice settings, under which a seed draws other mismatch.
 
 Near the null the model holds. Whole-channel pairs at trtol=1 on the work tree (tt, 120 MHz, no mismatch) read 69.75 dBc at code (33, 25), where the model's search ends and the model predicts 69.21 dBc, and 44.96 dBc at (26, 31), for 44.77 dBc in the model. A straight line through the three far codes of the trtol=7 runs put the transistors' null near (26, 31) instead, which the error above explains. Through the trtol=1 reruns it falls 1.1 to 1.9 codes from the model's null, and the model's residual at code 32 reads about 2 dB high at 40 MHz, which may be part of its optimism at the seeds' codes.
 
