@@ -51,7 +51,7 @@ The rows of the specification:
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 6.476 ns (see below) | 6.476 | slow | logic, routed |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.142 ns (see below) | 0.142 | fast | logic, routed |
 
-In the previous sign-off run model_err read up to 3.02 dB. The error was in the transistor pairs, whose second run had lost the step control that the first run set (a reset restores the netlist's options), so the pair kept the first run's numerical error. At the channel bench's own trtol=1 the model now agrees within 0.62 dB at every corner and fLO, with the model itself unchanged.
+In the previous sign-off run (clean clone of 37c318d) model_err read up to 3.02 dB. The error was in the transistor pairs, whose second run had lost the step control that the first run set (a reset restores the netlist's options), so the pair kept the first run's numerical error. At the channel bench's own trtol=1 the model now agrees within 0.62 dB at every corner and fLO, with the model itself unchanged.
 
 Own rows, each on transistors with the core extracted:
 
