@@ -88,9 +88,7 @@ floor:
 	rm -f $(FLOOR_DIR)/*.txt; \
 	sed -i 's/^\.control$$/.options reltol=1e-4\n.control/' $(FLOOR_DIR)/run.sp; \
 	grep -q '^\.options reltol=1e-4$$' $(FLOOR_DIR)/run.sp; \
-	init=$$run/../../../spice/.spiceinit; \
-	test -s $$init; \
-	{ grep -v '^setcs sourcepath' $$init; echo "set num_threads=1"; } > $(FLOOR_DIR)/.spiceinit; \
+	SPICE_USERINIT_DIR=$$run/../../../spice $(PYTHON) -c 'import sys; sys.path.insert(0, "tools"); import model_params; sys.stdout.write(model_params.spice_init())' > $(FLOOR_DIR)/.spiceinit; \
 	echo "== reltol 1e-4 run in $(FLOOR_DIR)"; \
 	(cd $(FLOOR_DIR) && ngspice -b run.sp > run.log 2>&1); \
 	$(PYTHON) tools/floor.py --run $$run --reference $(FLOOR_DIR)
