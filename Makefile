@@ -11,19 +11,29 @@ FLOOR_DIR := build/floor
 
 # The second line of bash's times is the CPU of every finished child, user
 # then system. times must not run in a pipe, whose subshell has no children.
-CPU_MINUTES := awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += 60 * part[1] + part[2] } printf "%.1f", total / 60 }'
+CPU_SECONDS := awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += 60 * part[1] + part[2] } printf "%.1f", total }'
+TEST_PARTS := build/test_parts.txt
 
 .PHONY: sim test layout pytest signoff pending cpu floor crossed model-params datasheet plots clean
 
-sim:
+sim: layout
 	signoff sim signoff/druhm.toml channel --corner $(CORNER)
 
-# The whole test records its own CPU time for make cpu, pass or fail.
+# The whole test records the CPU time after each part for make cpu, pass or
+# fail. Every configuration runs even if an earlier one fails.
 test:
 	@mkdir -p build
-	@status=0; $(MAKE) --no-print-directory layout pytest signoff pending || status=$$?; \
-	times > build/test_cpu.txt; \
-	echo "make test: $$($(CPU_MINUTES) build/test_cpu.txt) CPU-minutes"; \
+	@status=0; : > $(TEST_PARTS); \
+	part() { name=$$1; shift; "$$@" || status=1; times > build/test_times.txt; \
+	  echo "$$name $$($(CPU_SECONDS) build/test_times.txt)" >> $(TEST_PARTS); }; \
+	part layout $(MAKE) --no-print-directory layout; \
+	part pytest $(MAKE) --no-print-directory pytest; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  part "signoff:$$(basename $$config .toml)" signoff run $$config; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test: $$(awk '{ total = $$2 } END { printf "%.1f", total / 60 }' $(TEST_PARTS)) CPU-minutes"; \
 	exit $$status
 
 # The drawn core, its extraction, and the extraction with parallel fingers
@@ -63,33 +73,25 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# signoff sim exits non-zero at 120 MHz because the start-up row is measured at
-# 40 MHz only, so these targets check for the HR3 figure instead.
+# CPU time of each part of the last make test, and the run time of each
+# bench and fault in its sign-off folders
 cpu:
-	@mkdir -p build
-	@$(HR3_RUN) > build/hr3_sim.log 2>&1; \
-	times > build/hr3_cpu.txt; \
-	cat build/hr3_sim.log; \
-	echo "one HR3 figure, tt, fLO 120 MHz: $$($(CPU_MINUTES) build/hr3_cpu.txt) CPU-minutes"; \
-	if [ -s build/test_cpu.txt ]; then \
-	  echo "last make test: $$($(CPU_MINUTES) build/test_cpu.txt) CPU-minutes"; \
-	else \
-	  echo "last make test: not recorded"; \
-	fi; \
-	grep -q 'hr3_db=' build/hr3_sim.log
+	@$(PYTHON) tools/cpu_table.py --parts $(TEST_PARTS) $(foreach config,$(CONFIGS),--config $(basename $(notdir $(config)))=build/signoff/$(basename $(notdir $(config))))
 
-# The bench's own options against reltol 1e-4, on a copy of the same deck.
-floor:
+# The bench's own step control against reltol 1e-4 with trtol 1, on a copy
+# of the same deck.
+floor: layout
 	@$(HR3_RUN) || true; \
 	set -e; \
 	run=$$(ls -d build/signoff/*.sim.channel/spec/channel/tt_flo_120000000.0 | head -n 1); \
 	rm -rf $(FLOOR_DIR); mkdir -p $(FLOOR_DIR); \
 	cp -r $$run/. $(FLOOR_DIR)/; \
 	rm -f $(FLOOR_DIR)/*.txt; \
-	sed -i 's/^\.control$$/.options reltol=1e-4\n.control/' $(FLOOR_DIR)/run.sp; \
-	grep -q '^\.options reltol=1e-4$$' $(FLOOR_DIR)/run.sp; \
+	sed -i 's/^\.param pair_reltol = .*/.param pair_reltol = 1e-4/; s/^\.param pair_trtol = .*/.param pair_trtol = 1/' $(FLOOR_DIR)/run.sp; \
+	grep -q '^\.param pair_reltol = 1e-4$$' $(FLOOR_DIR)/run.sp; \
+	grep -q '^\.param pair_trtol = 1$$' $(FLOOR_DIR)/run.sp; \
 	SPICE_USERINIT_DIR=$$run/../../../spice $(PYTHON) -c 'import sys; sys.path.insert(0, "tools"); import model_params; sys.stdout.write(model_params.spice_init())' > $(FLOOR_DIR)/.spiceinit; \
-	echo "== reltol 1e-4 run in $(FLOOR_DIR)"; \
+	echo "== reltol 1e-4, trtol 1 run in $(FLOOR_DIR)"; \
 	(cd $(FLOOR_DIR) && ngspice -b run.sp > run.log 2>&1); \
 	$(PYTHON) tools/floor.py --run $$run --reference $(FLOOR_DIR)
 

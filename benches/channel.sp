@@ -9,27 +9,30 @@
 
 * At 120 MHz the plus run has the H3 tone at +amp and the minus run at -amp,
 * so half their difference is the H3 response alone and half their sum the
-* fundamental's. Both start from the operating point and last 0.1 us to
-* settle plus two IF periods, which are compared.
+* fundamental's. Both start from the operating point, settle, and then run
+* two IF periods, which are compared.
 .param hsign = 1
+.param settle = 0.1e-6
 
 * At 40 MHz one run from a supply ramp, 2.5 us long with the fundamental
 * alone, gives the start-up figure and the gain.
 .param ramp = {flo < 60e6}
 .param vstart = {ramp ? 0 : vdd}
 .param amph = {ramp ? 0 : amp}
-.param tstop = {ramp ? 2.5e-6 : 0.5e-6}
+.param tstop = {ramp ? 2.5e-6 : settle + 2/fif}
 
-* The control section cannot read a .param, so these sources carry the
-* start-up flag and the step control into it. A bench that judges a
-* calibrated H3 sets precise to 2 for reltol 1e-4, because at reltol 1e-3
-* HR3 near 66 dBc wanders by several tenths of a dB from one IF period to
-* the next.
-.param precise = 1
+* Step control of the pair. Each bench that reuses this deck sets the
+* cheapest control whose numerical floor lies 10 dB under the smallest H3
+* that it judges. The control section cannot read a .param, so sources
+* carry the start-up flag and the step control into it.
+.param pair_reltol = 1e-3
+.param pair_trtol = 7
 vflag flag 0 {ramp}
 rflag flag 0 1meg
-vprecise precise 0 {precise}
-rprecise precise 0 1meg
+vpairrel pairrel 0 {pair_reltol}
+rpairrel pairrel 0 1meg
+vpairtr pairtr 0 {pair_trtol}
+rpairtr pairtr 0 1meg
 
 * supply, with a 20 ns ramp in the start-up run
 vdd vdd 0 pwl(0 {vstart} 20n {vdd})
@@ -78,10 +81,6 @@ radp ifp 0 20k
 cadn ifn 0 2p
 radn ifn 0 20k
 
-* The LO edges need trtol=1 at reltol 1e-3. With the default of 7 their
-* timing wanders by picoseconds at ss. At reltol 1e-4 the default will do.
-.options trtol=1
-
 * At 40 MHz the 0.1 ns print step, taken as the step limit, also sets the
 * step between edges. A 0.3 ns limit halves the start-up run and saves 18%
 * of a pair; the start-up figures move by 0.001 dB and 0.02%, and a
@@ -90,7 +89,7 @@ radn ifn 0 20k
 .tran 0.1n {tstop} 0 {tmax}
 .save v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 + v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan)
-+ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag) v(precise)
++ v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn) v(flag) v(pairrel) v(pairtr)
 
 .control
 set wr_singlescale
@@ -100,30 +99,27 @@ option numdgt=9
 op
 let startup = flag
 set startup = "$&startup"
-let precise = precise
-set precise = "$&precise"
+let pairrel = pairrel
+set pairrel = "$&pairrel"
+let pairtr = pairtr
+set pairtr = "$&pairtr"
 
 if $startup
 * A 10 mV band and the gain need no picosecond LO edges, so the start-up run
-* keeps the cheaper default trtol.
-  option trtol=7
+* keeps the default step control.
   run
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata startup.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
 else
 * A reset restores the options of the netlist, so both runs set their own.
-  if $precise = 2
-    option reltol=1e-4 trtol=7
-  end
+  option reltol=$pairrel trtol=$pairtr
   run
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata plus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
 
   alterparam hsign = -1
   reset
-  if $precise = 2
-    option reltol=1e-4 trtol=7
-  end
+  option reltol=$pairrel trtol=$pairtr
   run
   linearize v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)
   wrdata minus.txt v(ifp) v(ifn) i(vdd) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.xgm.gnp) v(xdut.xgm.gnn) v(xdut.xgm.gpap) v(xdut.xgm.gpan) v(xdut.xgm.gpbp) v(xdut.xgm.gpbn) v(xdut.xgm.gpcp) v(xdut.xgm.gpcn)

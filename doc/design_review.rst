@@ -184,7 +184,8 @@ findings continue the table above.
      - Both runs start from the operating point and carry the fundamental
        at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite
        signs. Half their difference is the H3 response and half their sum
-       the fundamental, from the same windows. The runs use trtol=1.
+       the fundamental, from the same windows. Both runs of a pair set the
+       same step control, which each bench chooses by its floor (R14, R18).
      - channel prints hr3_window_db, the change between the last two IF
        periods, and voids a run that moves more than 0.5 dB; a pytest case
        reads a 0.2 mV H3 tone under a 1 mV ramp within 0.5 dB
@@ -195,8 +196,8 @@ findings continue the table above.
      - would decide figures between 42 and 60 dBc
      - One recorded comparison of the mended bench against reltol 1e-4, the
        floor kept 10 dB under the smallest H3 that a row judges.
-     - make floor reruns the tt 120 MHz deck at reltol 1e-4; the README
-       quotes the floor
+     - make floor reruns the tt 120 MHz deck at reltol 1e-4 with trtol 1;
+       the design notes record each bench's comparison at ss, tt and ff
      - yes
    * - R15
      - One channel figure cost 12 to 15 CPU-minutes. Device evaluation is 77%
@@ -207,8 +208,8 @@ findings continue the table above.
        120 MHz, which stays on the pending list. At 40 MHz the print step
        was also the step limit; a 0.3 ns limit halves the 2.5 us start-up
        run with its figures unchanged.
-     - make cpu prints the CPU time of one HR3 figure and of the whole
-       make test; both are in the README
+     - make cpu prints the CPU time of each part of make test and the run
+       time of every bench and fault (R18); the README records them
      - yes
    * - R16
      - The model's virtual-ground term needs each path's complex output

@@ -35,13 +35,22 @@ def test_known_floor_in_either_order(runs, capsys, first, second):
     assert float(values["h3_move_uv"]) == pytest.approx(movement * 1e6, rel=1e-3)
     assert float(values["floor_dbc"]) == pytest.approx(20 * math.log10(cases.TONE / movement), abs=0.01)
     assert float(values["hr3_db"]) == pytest.approx(float(values["hr3_reference_db"]), abs=1e-6)
+    assert float(values["floor_steps"]) == pytest.approx(movement / cases.TONE / 0.00059, rel=1e-3)
 
 
 def test_floor_too_high_fails(runs, capsys):
     code, values, err = run(capsys, "--run", runs / "far", "--reference", runs / "reference")
     assert code != 0
-    assert float(values["floor_dbc"]) < 70
-    assert "at least 70" in err
+    assert 60 < float(values["floor_dbc"]) < float(values["hr3_db"]) + 10
+    assert "less than 10 dB under" in err
+
+
+def test_margin_decides(runs, capsys):
+    # the far run's floor lies about 6 dB under its H3
+    code, _, _ = run(capsys, "--run", runs / "far", "--reference", runs / "reference", "--margin", 5)
+    assert code == 0
+    code, _, _ = run(capsys, "--run", runs / "far", "--reference", runs / "reference", "--margin", 7)
+    assert code != 0
 
 
 @pytest.mark.parametrize("case, reason", [

@@ -25,10 +25,9 @@ slow_lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
 fast_lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 [[ -f $slow_lib && -f $fast_lib ]] || fail "missing sky130_fd_sc_hd Liberty under $lib_dir"
 
-cores=$(nproc)
-if (( cores > 4 )); then
-  cores=4
-fi
+# The sign-off counts a command bench as one job on one core, so the flow
+# takes one thread too.
+cores=1
 
 # A stale report must never be read, so every run starts from an empty folder.
 orfs=$work/orfs

@@ -9,6 +9,9 @@ import sys
 from channel_post import IF_HZ, RUNS, WINDOWS
 from hr import MeasureError, decibels, read_table, split_pair
 
+# One code of a side path's trim moves H3/H1 by this much at 3 fLO.
+TRIM_STEP = 0.00059
+
 
 def last_window(directory):
     plus, minus = (os.path.join(directory, name) for name in RUNS)
@@ -30,6 +33,7 @@ def compare(run, reference):
         ("hr3_reference_db", decibels(abs(reference_fundamental) / abs(reference_third))),
         ("h3_move_uv", movement * 1e6),
         ("floor_dbc", decibels(abs(reference_fundamental) / movement)),
+        ("floor_steps", movement / abs(reference_fundamental) / TRIM_STEP),
     ]
 
 
@@ -37,25 +41,26 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="Movement of the H3 phasor between two channel runs, in dBc.")
     parser.add_argument("--run", required=True, help="folder of the run with the bench's own options")
     parser.add_argument("--reference", required=True, help="folder of the run at the tighter tolerance")
-    parser.add_argument("--min", type=float, default=70.0, help="lowest floor accepted (dBc)")
+    parser.add_argument("--margin", type=float, default=10.0,
+                        help="how far the floor must lie under the run's own H3 (dB)")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = parse(argv)
     try:
-        if not math.isfinite(options.min):
-            raise MeasureError(f"--min {options.min} must be finite")
+        if not math.isfinite(options.margin):
+            raise MeasureError(f"--margin {options.margin} must be finite")
         figures = compare(options.run, options.reference)
     except MeasureError as error:
         print(f"floor: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.4f}")
-    floor = dict(figures)["floor_dbc"]
-    if floor < options.min:
-        print(f"floor: {floor:.1f} dBc is above the H3 that it must resolve (at least {options.min:g} dBc)",
-              file=sys.stderr)
+    floor, rejection = dict(figures)["floor_dbc"], dict(figures)["hr3_db"]
+    if floor < rejection + options.margin:
+        print(f"floor: {floor:.1f} dBc lies less than {options.margin:g} dB under the run's own H3 "
+              f"({rejection:.1f} dBc)", file=sys.stderr)
         return 1
     return 0
 

@@ -11,17 +11,23 @@ from hr import MeasureError, decibels, split_pair
 # 45 dBc at every corner: each side path alone, then both.
 CODES = ((52, 32), (32, 8), (10, 54))
 
+# The codes' HR3 lies under 45 dBc, and this control's H3 vector lies 65 to
+# 74 dB under the fundamental from that of reltol 1e-4 with trtol 1.
+STEP_CONTROL = {"pair_reltol": 1e-3, "pair_trtol": 7}
+
+# That distance in trim steps of a side path, the worst of tt, ss and ff at
+# each fLO. A printed vector is good to about this much and judges nothing.
+FLOOR_STEPS = {40e6: 0.43, 120e6: 0.92}
+
 
 def transistor_runs(folder, flo, header, netlist, vdd, codes):
-    """The channel bench's H3 pair at each code, all at once, from the operating point."""
-    runs = []
+    """The channel bench's H3 pair at each code, one after another, from the operating point."""
+    result = {}
     for c0, c90 in codes:
         deck = model_params.compose(model_params.ROOT / "benches" / "channel.sp", header, netlist, flo,
-                                    overrides={"c0": c0, "c90": c90, "ramp": 0})
-        runs.append((deck, folder / f"channel_{c0}_{c90}"))
-    model_params.simulate_all(runs)
-    result = {}
-    for (c0, c90), (_, run) in zip(codes, runs):
+                                    overrides=dict(STEP_CONTROL, c0=c0, c90=c90, ramp=0))
+        run = folder / f"channel_{c0}_{c90}"
+        model_params.simulate(deck, run)
         measured = channel_post.lo_frequency(str(run / "plus.txt"), vdd)
         if abs(measured / flo - 1) > 0.01:
             raise MeasureError(f"{run}: the LO runs at {measured / 1e6:.2f} MHz")
@@ -31,6 +37,11 @@ def transistor_runs(folder, flo, header, netlist, vdd, codes):
         figures["ratio"] = third[-1] / fund[-1]
         result[(c0, c90)] = figures
     return result
+
+
+def floor_steps(flo):
+    """The recorded floor of the step control at the nearer fLO."""
+    return FLOOR_STEPS[min(FLOOR_STEPS, key=lambda known: abs(known - flo))]
 
 
 def agreement(model_db, transistor_db):
@@ -66,7 +77,7 @@ def main():
         print(f"hr3_model_{tag}_db = {predicted:.4f}")
         print(f"hr3_window_{tag}_db = {transistors[code]['hr3_window_db']:.4f}")
         print(f"# {tag}: transistor H3/H1 {ratio.real:+.6f}{ratio.imag:+.6f}j, model {model_ratio.real:+.6f}"
-              f"{model_ratio.imag:+.6f}j")
+              f"{model_ratio.imag:+.6f}j, step-control floor {floor_steps(flo):.2f} trim steps")
     figures = agreement([model_params.rejection_db(model[code]) for code in CODES],
                         [transistors[code]["hr3_db"] for code in CODES])
     for name, figure in figures:

@@ -83,35 +83,23 @@ def spice_init():
 
 
 def simulate(deck, folder):
-    """Runs ngspice on one thread in its own folder; an error fails the run."""
-    return simulate_all([(deck, folder)])[0]
-
-
-def simulate_all(runs):
-    """Several ngspice runs at once, each on one thread in its own folder."""
-    started = []
-    for deck, folder in runs:
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text(spice_init())
-        log = open(folder / "run.log", "w")
+    """Runs ngspice on one thread in its own folder; an error fails the run.
+    A command bench is one job to the sign-off, so its runs go one at a time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spice_init())
+    with open(folder / "run.log", "w") as log:
         # Line-buffered, so that a note on stderr cannot split a printed figure.
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        started.append((folder, log, process))
-    logs = []
-    for folder, log, process in started:
-        status = process.wait()
-        log.close()
-        text = (folder / "run.log").read_text(errors="replace")
-        if status != 0:
-            raise MeasureError(f"{folder}: ngspice exited with {status}")
-        for line in text.splitlines():
-            if re.search(r"\berror\b", line, re.IGNORECASE):
-                raise MeasureError(f"{folder}: ngspice: {line.strip()}")
-        logs.append(folder / "run.log")
-    return logs
+        status = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise MeasureError(f"{folder}: ngspice exited with {status}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise MeasureError(f"{folder}: ngspice: {line.strip()}")
+    return folder / "run.log"
 
 
 def printed(run_log):

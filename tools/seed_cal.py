@@ -18,9 +18,10 @@ from hr import MeasureError
 
 NOISE_SEED = 7
 # A calibrated seed's H3 lies 20 dB or more under the nominal one. At
-# reltol 1e-3 it wandered by 0.4 dB from one IF period to the next, so the
-# pair runs at reltol 1e-4 (precise 2), 0.6 us each.
-RUN_S = 0.6e-6
+# reltol 1e-3 it wandered by 0.4 dB from one IF period to the next, and at
+# 3e-4 by up to 0.52 dB, so the pair runs at reltol 1e-4. With 0.1 us of
+# settling its windows differed by 1.4 to 2 dB at 40 MHz, so it settles 0.2 us.
+STEP_CONTROL = {"pair_reltol": 1e-4, "pair_trtol": 7, "settle": 0.2e-6}
 
 
 def pick_codes(parameter_file, folder):
@@ -60,8 +61,7 @@ def main():
         nominal = model_params.rejection_db(model_params.evaluate(parameter_file, [(32, 32)], folder / "model")[(32, 32)])
 
         deck = model_params.compose(model_params.ROOT / "benches" / "channel.sp", header, netlist, flo,
-                                    overrides={"c0": c0, "c90": c90, "ramp": 0, "precise": 2,
-                                               "tstop": RUN_S})
+                                    overrides=dict(STEP_CONTROL, c0=c0, c90=c90, ramp=0))
         run = folder / "channel"
         model_params.simulate(deck, run)
         measured = channel_post.lo_frequency(str(run / "plus.txt"), vdd)

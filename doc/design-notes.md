@@ -59,7 +59,7 @@ netlist to the printed digit.
 
 ## The HR3 measurement
 
-At 58 dBc the H3 response is a 0.2 mV tone on nodes near 0.26 V, so the channel bench measures it in a way that cancels whatever does not follow the tone. Both 120 MHz runs start from the operating point and last 0.5 us, 0.1 us to settle and two IF periods. Each carries the fundamental at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite signs in the two runs. Half their difference is the H3 response alone and half their sum is the fundamental, so settling, LO products and drift common to both runs drop out, and both figures come from the same windows and checks. The fundamental sits below the LO on purpose, because at fLO + IF its third-order product with the H3 tone would land on fLO - IF and convert to the IF with full gain. In a one-off comparison on the schematic core at tt, 120 MHz, before the core was drawn (signoff sim of the pair against separate fundamental and H3 runs), the pair read 57.84 dBc against 57.92 dBc. The bench prints the HR3 change between the last two IF periods and voids a run that moves more than 0.5 dB, or whose bias nodes drift more than 10 mV, or whose LO is illegal in either window. Both runs use trtol=1. With the default, the LO edges wander by picoseconds from period to period, HR3 moved 1.1 dB between windows at ss, and the floor against reltol 1e-4 was only 62.6 dBc. The 40 MHz run is a single 2.5 us run from the supply ramp that gives the gain, the supply current and the start-up.
+At 58 dBc the H3 response is a 0.2 mV tone on nodes near 0.26 V, so the channel bench measures it in a way that cancels whatever does not follow the tone. Both 120 MHz runs start from the operating point and last 0.5 us, 0.1 us to settle and two IF periods. Each carries the fundamental at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite signs in the two runs. Half their difference is the H3 response alone and half their sum is the fundamental, so settling, LO products and drift common to both runs drop out, and both figures come from the same windows and checks. The fundamental sits below the LO on purpose, because at fLO + IF its third-order product with the H3 tone would land on fLO - IF and convert to the IF with full gain. In a one-off comparison on the schematic core at tt, 120 MHz, before the core was drawn (signoff sim of the pair against separate fundamental and H3 runs), the pair read 57.84 dBc against 57.92 dBc. The bench prints the HR3 change between the last two IF periods and voids a run that moves more than 0.5 dB, or whose bias nodes drift more than 10 mV, or whose LO is illegal in either window. Both runs of a pair set the same step control before they start, because ngspice's reset between them restores the netlist's options. Each bench that runs the pair chooses its control by the floor below. The 40 MHz run is a single 2.5 us run from the supply ramp that gives the gain, the supply current and the start-up.
 
 ## Nominal HR3 and gain on the drawn core
 
