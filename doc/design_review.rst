@@ -42,11 +42,12 @@ which hold.
      - 1.5 us channel runs at 960 MHz take 5 to 9 CPU-minutes each, and CI
        cannot finish in 30 minutes.
      - breaks CI
-     - 0.6 us runs at 120 MHz, one 2.5 us run at 40 MHz for start-up, one
-       fundamental run shared by model_agree, faults on short benches.
-     - .ci/run prints its wall time and make test its CPU time; the README
-       gives the CPU time of one HR3 figure at 120 MHz, which misses its
-       budget (R15) and is on the pending list
+     - 0.5 us pairs from the operating point, one 2.5 us run at 40 MHz for
+       start-up, faults on short benches. As built, each HR3 figure takes
+       its fundamental from its own pair (R13), so model_agree shares no
+       fundamental run.
+     - .ci/run prints its wall time and make test its CPU time; make cpu
+       prints each part and each bench (R18)
      - yes
    * - R3
      - hr3_cal can pass with no mismatch drawn, because a block run through
@@ -203,11 +204,10 @@ findings continue the table above.
      - One channel figure cost 12 to 15 CPU-minutes. Device evaluation is 77%
        of it, and KLU, bypass and a larger step limit did not help.
      - breaks CI's limit on a machine of two cores
-     - Runs from the operating point, 0.5 us each, two transients a figure.
-       trtol=1 doubles the cost, so a figure costs about 16 CPU-minutes at
-       120 MHz, which stays on the pending list. At 40 MHz the print step
-       was also the step limit; a 0.3 ns limit halves the 2.5 us start-up
-       run with its figures unchanged.
+     - Runs from the operating point, 0.5 us each, two transients a figure,
+       at the cheapest step control that keeps the floor (R18). At 40 MHz
+       the print step was also the step limit; a 0.3 ns limit halves the
+       2.5 us start-up run with its figures unchanged.
      - make cpu prints the CPU time of each part of make test and the run
        time of every bench and fault (R18); the README records them
      - yes
@@ -255,3 +255,99 @@ The model was read against the channel on transistors once both existed.
      - seed_cal prints the model's prediction beside the transistor figure;
        model_agree at every corner and both fLO
      - yes
+
+Review of the calibrated channel
+--------------------------------
+
+The signed-off channel was run again as CI runs it, on a clean clone with an
+empty HOME, once on eight cores and once held to two, and its netlists,
+benches and model were read against that run's waveforms. The plan for the
+next work was then read once more by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R18
+     - The sign-off does not fit a machine of two cores. Held to two cores,
+       the clean clone needed 157 minutes and 298.5 CPU-minutes, against
+       CI's 120, and was still in model_agree at 120 minutes. model_agree
+       held 65% of the ngspice time, started its three pairs at once inside
+       one sign-off job, and ran them at trtol 1; the start-up fault reran
+       the 2.5 us start-up run at three corners.
+     - nothing lands on a machine of two cores
+     - Each HR3 bench uses the cheapest step control whose floor lies 10 dB
+       under the smallest H3 it judges: reltol 1e-3 with trtol 7 for the
+       channel and model_agree, reltol 1e-4 with trtol 7 for seed_cal. A
+       command bench runs one ngspice at a time, the flow takes one thread,
+       and the start-up fault aims at startup_tt, the row's own copy at tt.
+       Settle times were measured and stay.
+     - `.ci/run` on a clean clone held to two cores by taskset; make cpu
+       prints the CPU time of each part of make test and the run time of
+       every bench and fault; the design notes record each floor
+     - yes
+   * - R19
+     - make sim, the README's first command, stops on a fresh clone with
+       "there is no file build/layout/druhm_gm_core_merged.spice".
+     - a new user's first run fails
+     - make sim builds the layout first.
+     - make sim on a fresh clone prints the channel's figures
+     - yes
+   * - R20
+     - model_err judges magnitudes only. After one rotation common to the
+       three codes of a corner and fLO, the H3/H1 vectors of model_agree
+       differ from the transistors' by 1.5 to 2.0 trim steps at 120 MHz and
+       1.2 to 5.1 at 40 MHz. On two dies outside every row (tt, 120 MHz) the
+       transistors read 56.6 and 62.4 dBc at the model's codes, where the
+       model predicted 65.4 and 84.3 dBc.
+     - hr3_seed holds with a margin that depends on the die
+     - Not mended yet: the model's vector field is to be brought within half
+       a trim step. It stands on the pending list beside the model's
+       residual.
+     - seed_cal's dies, and a recorded table over more dies outside CI
+     - no
+   * - R21
+     - A floor chosen for magnitudes lets in vector errors. model_agree
+       judges HR3 between 30 and 45 dBc, so a floor 55 dB under the
+       fundamental would do, and that is 0.75 to 1.25 trim steps.
+     - a vector read from such a run passes or fails on numerical error
+     - Floors are the distance between H3 vectors, in dB and in trim steps
+       (make floor prints both). model_agree prints each vector with its
+       step control's floor, and no vector judges anything.
+     - each HR3 bench's recorded comparison in the design notes
+     - yes
+   * - R22
+     - Even with the cheaper step control the two-core budget is tight, and a
+       vector check at the null would add 40 to 55 CPU-minutes.
+     - the 100-minute target, and CI's 120-minute limit
+     - One CPU table from the sign-off's own run folders (make cpu). Later
+       work pays for each run it adds with a saving, and long sweeps are
+       make targets with recorded results.
+     - make cpu after every make test; the README records the table
+     - yes
+   * - R23
+     - An HR5 mode input would act on nothing inside the logic. If it
+       changes mid-search, the next window measures the other harmonic's
+       residual and the search may keep it as an improvement.
+     - breaks a mode change
+     - Not built yet: the mode is to be synchronised like cal_en, latched
+       when a search starts, and drive a tone-select output that the benches
+       follow.
+     - a cal_bench case with the mode changed mid-search
+     - no
+   * - R24
+     - A vector residual at far codes measures step scale more than the
+       null. At (52, 32), tt, 120 MHz, 0.444 dB of magnitude difference is
+       already one trim step, while the nominal die reads 69.75 dBc at the
+       model's own codes.
+     - a row that can be gamed, or that fails while the null is good
+     - Not built yet: the null is to be judged where the search lands, on
+       mismatch dies, and the far-code residual only printed.
+     - seed_cal, and the table of dies
+     - no

@@ -12,7 +12,7 @@ from hr import MeasureError, decibels, split_pair
 CODES = ((52, 32), (32, 8), (10, 54))
 
 # The codes' HR3 lies under 45 dBc, and this control's H3 vector lies 65 to
-# 74 dB under the fundamental from that of reltol 1e-4 with trtol 1.
+# 80 dB under the fundamental from that of reltol 1e-4 with trtol 1.
 STEP_CONTROL = {"pair_reltol": 1e-3, "pair_trtol": 7}
 
 # That distance in trim steps of a side path, the worst of tt, ss and ff at

@@ -24,59 +24,78 @@ Every subcircuit carries the prefix `druhm_`. The transistors of the transconduc
 
 ## Results
 
-Figures from `make test` on a clean clone of revision 1293f94 (`.ci/run` with an empty HOME, 6240 s; it ended in SIGNOFF FAIL because the calibration logic's flow ran past its time-out, see below), read from its `build/signoff/druhm/spec/values.csv`, and from `signoff run signoff/druhm_gm_core.toml` on revision c5965c3 in the work tree for the drawn core. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
+Figures from `make test` in a clean clone of revision d8aabe5 with the shared folder beside it, run as `taskset -c 0,1 bash .ci/run` with an empty HOME and started at 00:38 UTC, which was stopped after 121 minutes in model_agree, four of its six jobs started, having used 236 CPU-minutes, and from a second clean clone of the same revision run as `taskset -c 2-7 bash .ci/run` from 02:17 UTC, which ended SIGNOFF PASS on both configurations in 4287 s with `make test` at 333.9 CPU-minutes. Both runs simulate the same netlists with the same seeds, so their figures agree: the 27 runs that both finished (the channel, seed_cal, model_cal, tia_loop and model_agree at 40 MHz) print the same figures to the last digit. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
 
 The rows of the specification:
 
 | Row | Limit | Worst | Range | Where worst | From |
 |---|---|---|---|---|---|
-| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt | transistors |
-| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.8 | ff | transistors |
-| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 64.6 dBc | 64.6 to 68.8 | seed 1, 120 MHz | transistors |
+| HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.6 dBc | 47.6 | tt | transistors |
+| HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 46.8 dBc | 46.8 to 48.2 | ss | transistors |
+| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 64.3 dBc | 64.3 to 68.9 | seed 1, 120 MHz | transistors |
 | HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 65.8 dBc | 65.8 to 68.0 | ff, 120 MHz | model |
 | HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 46.7 dBc | 46.7 to 55.7 | ss, 120 MHz | model |
-| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.62 dB | 0.41 to 0.62 | ff, 40 MHz | model and transistors |
-| The three codes, lowest transistor HR3 | at least 30 dBc | 32.5 dBc | 32.5 to 33.5 | ff, 120 MHz | transistors |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.62 dB | 0.44 to 0.62 | ss, 40 MHz | model and transistors |
+| The three codes, lowest transistor HR3 | at least 30 dBc | 32.6 dBc | 32.6 to 33.6 | ff, 120 MHz | transistors |
 | The three codes, highest transistor HR3 | at most 45 dBc | 39.5 dBc | 37.9 to 39.5 | ss, 120 MHz | transistors |
 | Model null test, failures | 0 | 0 | 0 | tt | model |
 | Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | transistors |
-| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt | transistors |
+| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.29 mA | 4.29 | tt | transistors |
 | Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff | transistors |
 | Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | transistors |
 | CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | transistors |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 | transistors |
 | Calibration logic's self-checking bench, failed checks | 0 | 0 | 0 | | logic, Icarus |
 | Reset test, outputs unknown after reset | 0 | 0 | 0 | | logic, Icarus |
-| Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 (see below) | 0 | | logic, routed |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 6.476 ns (see below) | 6.476 | slow | logic, routed |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.142 ns (see below) | 0.142 | fast | logic, routed |
-
-In the previous sign-off run (clean clone of 37c318d) model_err read up to 3.02 dB. The error was in the transistor pairs, whose second run had lost the step control that the first run set (a reset restores the netlist's options), so the pair kept the first run's numerical error. At the channel bench's own trtol=1 the model now agrees within 0.62 dB at every corner and fLO, with the model itself unchanged.
+| Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 | 0 | | logic, routed |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 6.476 ns | 6.476 | slow | logic, routed |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.142 ns | 0.142 | fast | logic, routed |
 
 Own rows, each on transistors with the core extracted:
 
 | Row | Limit | Worst | Range | Where worst |
 |---|---|---|---|---|
+| Start-up at typical alone, the planted start-up fault's row | at most 2 us | 0.21 us | 0.21 | tt |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
 | Trim carry, in-phase step at 3 fLO, every carry of both paths | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
 | Trim carry, quadrature part at 3 fLO | at most 0.25% | 0.15% | 0.04 to 0.15 | tt, 120 MHz |
 | Trim reach, null codes from the nearer end, no mismatch | at least 8 codes | 30.0 | 30.0 to 30.2 | ff |
 | Trim reach, every one of 30 mismatch seeds at tt | at least 8 codes | 26.1 | 26.1 to 31.1 | seed 29 |
-| Path gain per unit against path A at 3 fLO, sigma of 30 seeds | at most 1% | 0.78% | 0.66 to 0.78 | path C |
+| Path gain per unit against path A at 3 fLO, sigma of 30 seeds | at most 1% | 0.78% | 0.66 to 0.78 | path C, 40 MHz |
 | LO edge against lo0's rise, sigma of 30 seeds (15 edges) | at most 8.8 ps | 7.2 ps | 4.5 to 7.2 | lo3 falling |
 | Quad timing against quad A at 3 fLO, sigma of 30 seeds | at most 4.4 ps | 3.9 ps | 3.1 to 3.9 | quad B |
 | Drawn core, gain per unit of paths B and C against A at 3 fLO (extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
 | Drawn core, phase of paths B and C against A at 3 fLO (extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In that run `druhm` reached SIGNOFF FAIL on one cause: the stock flow of the calibration logic had not finished after its 30-minute time-out. It started late in the run, while the transistor benches kept the machine's eight cores at a load of 14 to 15, and was stopped in detailed routing. Every other row was met (43 of 46 items of the spec check, the three unmeasured ones being the flow's) and all five planted faults were caught. The flow rows above come from `signoff sim signoff/druhm.toml cal_flow` on revision c5965c3, which raises that time-out to 60 minutes and those of model_agree and seed_cal (43 and 49 minutes under that load) to 120; the RTL and the flow script are those of the CI run. The drawn core's configuration did not run in the CI run, since `make test` stops at the first failed configuration; `signoff run signoff/druhm_gm_core.toml` on revision c5965c3 gave SIGNOFF PASS (DRC and LVS clean, core_gain_match 0.051% and core_phase_match 0.006 deg at worst, its layout fault caught). The full `make test` has not been run again on the final revision.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In the run on six cores `druhm` passed all 47 items of the spec check and caught all five planted faults, and `druhm_gm_core` passed DRC, LVS, its three rows and its layout fault.
 
-Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.6 and 66.0 dBc at 120 MHz, 66.2 and 68.8 dBc at 40 MHz, against 47.7 dBc at code 32 without mismatch. The model predicts 63.6 to 72.0 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.8 to 68.0 dBc, where the 21st-lowest die at code 32 reads 43.2 to 45.4 dBc.
+Against the clean-clone run of revision 1293f94, the channel's and model_agree's HR3 now come from pairs at reltol 1e-3 with trtol 7 instead of trtol 1. Nominal HR3 moved from 47.6 to 47.8 dBc to 46.8 to 48.2 dBc, and model_agree's codes moved from 32.5 to 39.5 dBc to 32.6 to 39.5 dBc, with model_err from 0.41 to 0.62 dB to 0.44 to 0.62 dB, each within the floor of the new control (the design notes give the comparison). seed_cal's step control is unchanged, and its figures moved by 0.03 to 0.27 dB, within the 0.13 to 0.31 dB by which its own windows differ.
+
+Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.3 and 65.8 dBc at 120 MHz, 66.2 and 68.9 dBc at 40 MHz, against 47.6 dBc at code 32 without mismatch. The model predicts 63.6 to 72.0 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.8 to 68.0 dBc, where the 21st-lowest die at code 32 reads 43.2 to 45.4 dBc.
 
 Mismatch under the trim is printed by stretch rows and is on the pending list: the in-phase step of bits 3 to 5 spreads with a sigma of 0.06 to 0.17%, and the carry from 31 to 32 with 0.12 to 0.15%, against the 0.05% that would keep three sigma inside the step window.
 
-The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point, and must agree within 0.5 dB between the last two IF periods. The channel's and model_agree's runs last 0.5 us at trtol=1. seed_cal's calibrated H3, 64 to 69 dBc under the fundamental, wandered by 0.3 to 0.8 dB between IF periods at reltol 1e-3, so its runs last 0.6 us at reltol 1e-4 (trtol 7). In the run above the channel's pairs moved by 0.024 to 0.027 dB and seed_cal's by 0.19 to 0.32 dB. The numerical floor (reltol 1e-4 against the bench's options, the method of `make floor`, run on the work tree) is 99.3 dBc under the fundamental at tt, 120 MHz, for the channel bench, and 99.0 dBc at tt, 40 MHz, for seed_cal's setting on its second seed (against reltol 1e-4 with trtol 1).
+The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point, and must agree within 0.5 dB between the last two IF periods. Each bench runs its pairs at the cheapest step control whose numerical floor, the distance between H3 vectors against reltol 1e-4 with trtol 1, lies at least 10 dB under the smallest H3 that its rows judge. The channel's and model_agree's pairs (HR3 of 30 to 48 dBc) run 0.5 us at reltol 1e-3 with trtol 7, whose floor lies 65.3 to 79.8 dB under the fundamental at ss, tt and ff (0.17 to 0.92 trim steps of a side path). seed_cal's calibrated H3, 64 to 69 dBc under the fundamental, needs reltol 1e-4 (trtol 7) and 0.6 us, because at reltol 3e-4 a pair moved 0.52 dB between windows. Each comparison is recorded in the design notes, with its CPU time.
 
-The whole `make test` above took 578.9 CPU-minutes against the 150 allowed, on the pending list as cpu_budget. Its CPU time is inflated by the load of 14 to 15 on eight cores; unloaded, one HR3 pair at tt, 120 MHz costs about 16 CPU-minutes, a 2.5 us start-up run 6.4, the flow 16 and a parameter deck about 30 s. The locked rows need 25 whole-channel HR3 pairs (3 in the channel bench, 4 in seed_cal and 18 in model_agree) and six start-up runs (three for the planted start-up fault), some 230 CPU-minutes before anything else.
+`make cpu` prints where the CPU time of `make test` goes. From the run on six cores, in CPU-minutes for the parts and in wall minutes of each bench's runs, one thread a run:
+
+| Part or bench | Runs | Minutes |
+|---|---|---|
+| layout | | 0.4 |
+| pytest | | 1.2 |
+| `signoff run signoff/druhm.toml` | | 331.1 |
+| model_agree | 6 | 105.7 |
+| seed_cal | 4 | 74.7 |
+| model_cal | 6 | 57.7 |
+| channel | 6 | 55.0 |
+| cal_flow (one thread) | 1 | 12.0 |
+| block benches with their mismatch samples | 222 | 22.0 |
+| model_null, cal_bench, cal_reset | 3 | 1.2 |
+| planted faults, side by side (gm_slow_bias the longest) | 5 | 9.6 wall |
+| `signoff run signoff/druhm_gm_core.toml` | | 1.1 |
+| whole `make test` | | 333.9 |
+
+That is more than twice the 150 CPU-minutes allowed, and on two cores about 170 minutes, so the cost stays on the pending list as cpu_budget after its third attempt. The HR3 pairs already run at the cheapest step control that keeps their floors, and their settle times are the shortest that keep the windows together (design notes, Step control of the HR3 pairs). What remains is the number of transistor figures that the locked rows ask for and the time this machine takes for each: about 8.3 minutes a channel pair at 120 MHz, 3.5 at 40 MHz, 9 a start-up run and 24 a calibrated pair at reltol 1e-4.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 
@@ -84,11 +103,11 @@ The crossed corners (slow and hot, fast and cold at low supply, sf and fs at bot
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the channel bench at the typical corner and prints its figures |
+| `make sim` | builds the layout if needed, then runs the channel bench at the typical corner and prints its figures |
 | `make layout` | draws the transconductor core, extracts it and merges its parallel fingers (`build/layout/`) |
 | `make test` | builds the layout, runs the pytest tests of the tools, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and its own CPU time |
-| `make cpu` | runs one HR3 figure at tt, 120 MHz, and prints its CPU time and that of the last `make test` |
-| `make floor` | reruns that figure at reltol 1e-4 and prints the numerical floor of HR3 |
+| `make cpu` | prints the CPU time of each part of the last `make test` and the run time of every bench and fault of its sign-off |
+| `make floor` | runs the channel's HR3 pair at tt, 120 MHz, reruns it at reltol 1e-4 with trtol 1, and prints the floor in dB under the fundamental and in trim steps |
 | `make crossed` | runs each block's shortest bench at the crossed corners and the channel at the worst one, into `doc/crossed-corners.md` |
 | `make model-params` | writes each corner's nominal model parameters into `tests/cases/model_params/`, the nominal cases of cal_bench |
 | `make datasheet` | writes `doc/datasheet.md` from the last `make test` (`RUN_NAME="..."` names that run) |

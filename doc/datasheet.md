@@ -81,29 +81,30 @@ The codes hold while cal_en stays high and after it falls. A fall of cal_en clea
 
 ## Electrical characteristics
 
-Figures from druhm rows: make test on a clean clone of revision 1293f94; druhm_gm_core rows: signoff run on revision c5965c3 in the work tree, read from `build/signoff_ci/druhm/spec/values.csv` and `build/signoff_ci/druhm_gm_core/spec/values.csv`. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source, at trim code 32 and without mismatch unless a row says otherwise. For a lower limit the worst value is the smallest, and for an upper limit the largest.
+Figures from make test on a clean clone of revision d8aabe5 (.ci/run held to cores 2 to 7, SIGNOFF PASS), read from `build/signoff_ci/druhm/spec/values.csv` and `build/signoff_ci/druhm_gm_core/spec/values.csv`. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source, at trim code 32 and without mismatch unless a row says otherwise. For a lower limit the worst value is the smallest, and for an upper limit the largest.
 
 | Row | Limit | Worst | Range | Where worst | Netlist |
 |---|---|---|---|---|---|
-| HR3 before calibration, code 32, fLO 120 MHz, typical | at least 38 dBc | 47.7 dBc | 47.7 | tt, 120 MHz | schematic with the extracted core |
-| HR3 before calibration, code 32, fLO 120 MHz | at least 32 dBc | 47.6 dBc | 47.6 to 47.8 | ff, 120 MHz | schematic with the extracted core |
+| HR3 before calibration, code 32, fLO 120 MHz, typical | at least 38 dBc | 47.6 dBc | 47.6 | tt, 120 MHz | schematic with the extracted core |
+| HR3 before calibration, code 32, fLO 120 MHz | at least 32 dBc | 46.8 dBc | 46.8 to 48.2 | ss, 120 MHz | schematic with the extracted core |
 | Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | schematic with the extracted core |
-| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.28 mA | 4.28 | tt, 120 MHz | schematic with the extracted core |
+| Supply current, fLO 120 MHz, typical | at most 9 mA | 4.29 mA | 4.29 | tt, 120 MHz | schematic with the extracted core |
 | Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.253 us | 0.137 to 0.253 | ff, 40 MHz | schematic with the extracted core |
 | Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | schematic with the extracted core |
 | CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | schematic with the extracted core |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 cycles | 5 cycles | 0 to 5 | tt, state 9 | schematic with the extracted core |
-| HR3 after calibration, fixed mismatch seeds, at the codes of the model's search, typical | at least 46 dBc | 64.6 dBc | 64.6 to 68.8 | tt, 120 MHz, seed 1 | schematic with the extracted core |
+| HR3 after calibration, fixed mismatch seeds, at the codes of the model's search, typical | at least 46 dBc | 64.3 dBc | 64.3 to 68.9 | tt, 120 MHz, seed 1 | schematic with the extracted core |
 | HR3 after calibration, 200 mismatch seeds, 90% of seeds | at least 55 dBc | 65.8 dBc | 65.8 to 68.0 | ff, 120 MHz | model |
-| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.621 dB | 0.411 to 0.621 | ff, 40 MHz | model and schematic with the extracted core |
-| The three compared codes, lowest HR3 on transistors | at least 30 dBc | 32.5 dBc | 32.5 to 33.5 | ff, 120 MHz | model and schematic with the extracted core |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.622 dB | 0.44 to 0.622 | ss, 40 MHz | model and schematic with the extracted core |
+| The three compared codes, lowest HR3 on transistors | at least 30 dBc | 32.6 dBc | 32.6 to 33.6 | ff, 120 MHz | model and schematic with the extracted core |
 | The three compared codes, highest HR3 on transistors | at most 45 dBc | 39.5 dBc | 37.9 to 39.5 | ss, 120 MHz | model and schematic with the extracted core |
 | Model test, calibrated gain ratio nulls H3 for phase errors in both orders | at most 0 failures | 0 failures | 0 | tt | model |
 | Calibration logic bench around the model, failed checks | at most 0 failures | 0 failures | 0 | tt | logic |
 | Calibration logic reset test, unknown outputs after reset | at most 0 outputs | 0 outputs | 0 | tt | logic |
-| Calibration logic flow, routing DRC and antenna violations | at most 0 violations | not measured |  |  | logic |
-| Calibration logic flow, worst setup slack, 5% derate | at least 0 ns | not measured |  |  | logic |
-| Calibration logic flow, worst hold slack, 5% derate | at least 0 ns | not measured |  |  | logic |
+| Calibration logic flow, routing DRC and antenna violations | at most 0 violations | 0 violations | 0 | tt | logic |
+| Calibration logic flow, worst setup slack, 5% derate | at least 0 ns | 6.48 ns | 6.48 | tt | logic |
+| Calibration logic flow, worst hold slack, 5% derate | at least 0 ns | 0.142 ns | 0.142 | tt | logic |
+| Start-up at typical, transistors: from a supply ramp until the IF common mode and every gm bias node stay within 10 mV of final and the LO is in its legal cycle | at most 2 us | 0.208 us | 0.208 | tt, 40 MHz | schematic with the extracted core |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff | schematic with the extracted core |
 | Trim carry, smallest in-phase step at 3 fLO | at least 0.35% | 0.522% | 0.522 to 0.573 | ss, 40 MHz | schematic with the extracted core |
 | Trim carry, largest in-phase step at 3 fLO | at most 0.65% | 0.583% | 0.528 to 0.583 | ff, 120 MHz | schematic with the extracted core |
@@ -116,12 +117,6 @@ Figures from druhm rows: make test on a clean clone of revision 1293f94; druhm_g
 | Quad timing against quad A at 3 fLO, sigma of 30 seeds (2 rows) | at most 4.4 ps | 3.85 ps | 3.14 to 3.85 | quad B, tt, 120 MHz | schematic with the extracted core |
 | Drawn core, gain per unit of paths B and C against A at 3 fLO | at most 0.5% | 0.051% | 0.0174 to 0.051 | ff, 120 MHz | extracted layout |
 | Drawn core, phase of paths B and C against A at 3 fLO | at most 0.3 deg | 0.00604 deg | 0.00129 to 0.00604 | ss, 120 MHz | extracted layout |
-
-Rows not met in this run:
-
-- Calibration logic flow, routing DRC and antenna violations: not measured in this run (flow_violations), and not on the pending list.
-- Calibration logic flow, worst setup slack, 5% derate: not measured in this run (flow_setup_slack), and not on the pending list.
-- Calibration logic flow, worst hold slack, 5% derate: not measured in this run (flow_hold_slack), and not on the pending list.
 
 ### Stretch rows
 
@@ -162,24 +157,24 @@ HR3 in dBc at the three compared codes without mismatch, from model_agree in the
 
 | Corner | Codes | Transistors | Model | Difference (dB) |
 |---|---|---|---|---|
-| tt, 40 MHz | 10, 54 | 33.3 | 32.7 | -0.576 |
-| tt, 40 MHz | 32, 8 | 38.7 | 39.0 | 0.331 |
-| tt, 40 MHz | 52, 32 | 37.8 | 38.3 | 0.456 |
-| tt, 120 MHz | 10, 54 | 33.0 | 32.8 | -0.2 |
-| tt, 120 MHz | 32, 8 | 39.1 | 39.4 | 0.288 |
-| tt, 120 MHz | 52, 32 | 38.7 | 38.2 | -0.444 |
-| ff, 40 MHz | 10, 54 | 32.7 | 32.1 | -0.621 |
-| ff, 40 MHz | 32, 8 | 37.9 | 38.5 | 0.557 |
+| tt, 40 MHz | 10, 54 | 33.3 | 32.7 | -0.595 |
+| tt, 40 MHz | 32, 8 | 38.7 | 39.0 | 0.348 |
+| tt, 40 MHz | 52, 32 | 37.8 | 38.3 | 0.486 |
+| tt, 120 MHz | 10, 54 | 33.0 | 32.8 | -0.185 |
+| tt, 120 MHz | 32, 8 | 39.1 | 39.4 | 0.242 |
+| tt, 120 MHz | 52, 32 | 38.6 | 38.2 | -0.44 |
+| ff, 40 MHz | 10, 54 | 32.7 | 32.1 | -0.619 |
+| ff, 40 MHz | 32, 8 | 37.9 | 38.5 | 0.545 |
 | ff, 40 MHz | 52, 32 | 37.3 | 37.8 | 0.519 |
-| ff, 120 MHz | 10, 54 | 32.5 | 32.3 | -0.188 |
-| ff, 120 MHz | 32, 8 | 38.3 | 38.7 | 0.383 |
-| ff, 120 MHz | 52, 32 | 38.2 | 37.7 | -0.444 |
-| ss, 40 MHz | 10, 54 | 33.5 | 33.0 | -0.589 |
-| ss, 40 MHz | 32, 8 | 38.8 | 39.2 | 0.345 |
-| ss, 40 MHz | 52, 32 | 38.0 | 38.5 | 0.429 |
-| ss, 120 MHz | 10, 54 | 33.2 | 33.1 | -0.176 |
-| ss, 120 MHz | 32, 8 | 39.5 | 39.7 | 0.174 |
-| ss, 120 MHz | 52, 32 | 38.8 | 38.4 | -0.411 |
+| ff, 120 MHz | 10, 54 | 32.6 | 32.3 | -0.325 |
+| ff, 120 MHz | 32, 8 | 38.2 | 38.7 | 0.479 |
+| ff, 120 MHz | 52, 32 | 38.0 | 37.7 | -0.276 |
+| ss, 40 MHz | 10, 54 | 33.6 | 33.0 | -0.622 |
+| ss, 40 MHz | 32, 8 | 38.8 | 39.2 | 0.401 |
+| ss, 40 MHz | 52, 32 | 38.0 | 38.5 | 0.448 |
+| ss, 120 MHz | 10, 54 | 33.2 | 33.1 | -0.133 |
+| ss, 120 MHz | 32, 8 | 39.5 | 39.7 | 0.124 |
+| ss, 120 MHz | 52, 32 | 38.9 | 38.4 | -0.517 |
 
 ### Calibrated seeds on transistors
 
@@ -188,9 +183,9 @@ HR3 in dBc of fixed mismatch seeds at the codes that the model's search picks, f
 | Corner | Seed | c0 | c90 | Model | Transistors |
 |---|---|---|---|---|---|
 | tt, 40 MHz | 1 | 30 | 24 | 69.6 | 66.2 |
-| tt, 40 MHz | 2 | 33 | 24 | 63.5 | 68.8 |
-| tt, 120 MHz | 1 | 30 | 24 | 71.5 | 64.6 |
-| tt, 120 MHz | 2 | 33 | 22 | 72.0 | 66.0 |
+| tt, 40 MHz | 2 | 33 | 24 | 63.5 | 68.9 |
+| tt, 120 MHz | 1 | 30 | 24 | 71.5 | 64.3 |
+| tt, 120 MHz | 2 | 33 | 22 | 72.0 | 65.8 |
 
 ## Plots
 

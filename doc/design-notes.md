@@ -61,6 +61,59 @@ netlist to the printed digit.
 
 At 58 dBc the H3 response is a 0.2 mV tone on nodes near 0.26 V, so the channel bench measures it in a way that cancels whatever does not follow the tone. Both 120 MHz runs start from the operating point and last 0.5 us, 0.1 us to settle and two IF periods. Each carries the fundamental at fLO - IF and the H3 tone at 3 fLO + IF, the H3 tone with opposite signs in the two runs. Half their difference is the H3 response alone and half their sum is the fundamental, so settling, LO products and drift common to both runs drop out, and both figures come from the same windows and checks. The fundamental sits below the LO on purpose, because at fLO + IF its third-order product with the H3 tone would land on fLO - IF and convert to the IF with full gain. In a one-off comparison on the schematic core at tt, 120 MHz, before the core was drawn (signoff sim of the pair against separate fundamental and H3 runs), the pair read 57.84 dBc against 57.92 dBc. The bench prints the HR3 change between the last two IF periods and voids a run that moves more than 0.5 dB, or whose bias nodes drift more than 10 mV, or whose LO is illegal in either window. Both runs of a pair set the same step control before they start, because ngspice's reset between them restores the netlist's options. Each bench that runs the pair chooses its control by the floor below. The 40 MHz run is a single 2.5 us run from the supply ramp that gives the gain, the supply current and the start-up.
 
+## Step control of the HR3 pairs
+
+A pair's cost is set by the clock edges, which are breakpoints for ngspice, and by the step control between them. We take the floor of a control as the distance between the H3/H1 vectors of the same deck under that control and under reltol 1e-4 with trtol 1, in dB under the fundamental and in trim steps of a side path (one step moves H3/H1 by 0.00059 at 3 fLO). A bench may use a control whose floor lies at least 10 dB under the smallest H3 that its rows judge and whose two windows still agree within 0.5 dB. Such a floor can still be a whole trim step, so a vector read from a cheap run judges nothing.
+
+The comparisons below are plain ngspice runs of each bench's own deck on the work tree of this change, with the sign-off's ngspice settings and the corner headers of `signoff sim`. Eight to thirteen ran at once on eight cores, so their CPU seconds are inflated by the load and compare only with each other. HR3 and the window change are the pair's own, and the floor is taken in the last window.
+
+| Deck | Corner, fLO | reltol, trtol | HR3 (dBc) | Windows (dB) | Floor (dB under H1) | Floor (trim steps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| channel, code 32 | tt, 120 MHz | 1e-4, 1 | 47.70 | 0.028 | reference | | 2398 |
+| | | 1e-3, 7 | 47.57 | 0.006 | 73.9 | 0.34 | 495 |
+| | | 3e-3, 7 | 47.94 | 0.569 | 66.7 | 0.78 | 474 |
+| | ss, 120 MHz | 1e-4, 1 | 47.93 | 0.019 | reference | | 2540 |
+| | | 1e-3, 7 | 47.50 | 0.206 | 73.8 | 0.35 | 483 |
+| | | 3e-3, 7 | 46.90 | 0.264 | 61.6 | 1.41 | 460 |
+| | ff, 120 MHz | 1e-4, 1 | 47.47 | 0.023 | reference | | 2287 |
+| | | 1e-3, 7 | 48.15 | 0.092 | 65.3 | 0.92 | 487 |
+| | | 3e-3, 7 | 47.86 | 0.008 | 65.2 | 0.93 | 443 |
+| model_agree, code (52, 32) | tt, 40 MHz | 1e-4, 1 | 37.81 | 0.061 | reference | | 893 |
+| | | 1e-3, 7 | 37.80 | 0.006 | 73.3 | 0.37 | 210 |
+| | | 3e-3, 7 | 37.85 | 0.238 | 65.5 | 0.90 | 182 |
+| | | 1e-2, 7 | 37.95 | 0.436 | 67.9 | 0.68 | 158 |
+| | ss, 40 MHz | 1e-4, 1 | 38.04 | 0.002 | reference | | 961 |
+| | | 1e-3, 7 | 38.02 | 0.021 | 72.0 | 0.43 | 218 |
+| | | 3e-3, 7 | 38.20 | 0.350 | 59.5 | 1.80 | 193 |
+| | | 1e-2, 7 | 38.62 | 1.873 | 54.6 | 3.17 | 159 |
+| | ff, 40 MHz | 1e-4, 1 | 37.29 | 0.076 | reference | | 865 |
+| | | 1e-3, 7 | 37.27 | 0.060 | 72.7 | 0.39 | 207 |
+| | | 3e-3, 7 | 37.30 | 0.052 | 62.6 | 1.26 | 180 |
+| | | 1e-2, 7 | 33.38 | 2.798 | 34.0 | 33.9 | 150 |
+| model_agree, code (52, 32) | tt, 120 MHz | 1e-4, 1 | 38.66 | 0.016 | reference | | 2515 |
+| | | 1e-3, 7 | 38.65 | 0.010 | 67.0 | 0.76 | 570 |
+| | ss, 120 MHz | 1e-4, 1 | 38.89 | 0.035 | reference | | 2732 |
+| | | 1e-3, 7 | 38.93 | 0.028 | 79.8 | 0.17 | 568 |
+| | ff, 120 MHz | 1e-3, 7 | 37.99 | 0.001 | | | 560 |
+| seed_cal, die of seed 1, codes (30, 24) | tt, 40 MHz | 1e-4, 7 | 66.17 | 0.249 | reference | | |
+| | | 3e-4, 7 | 67.76 | 0.521 | 81.2 | 0.15 | 405 |
+| seed_cal, die of seed 2, codes (33, 24) | tt, 40 MHz | 1e-4, 7 | 68.86 | 0.308 | reference | | |
+| | | 3e-4, 7 | 69.30 | 0.395 | 88.2 | 0.07 | 408 |
+
+The channel bench's rows judge HR3 near 47.5 dBc and model_agree's between 30 and 45 dBc, so both need a floor of 57.5 dB or more. Reltol 1e-3 with trtol 7 keeps 65.3 dB at worst (ff), with windows within 0.21 dB, for a fifth to a quarter of the reference's cost, and both benches now use it where they used trtol 1 before. Reltol 3e-3 saves only 5 to 13% more and lets the tt window move 0.57 dB, which voids the pair, and 1e-2 breaks down at ff. At the figure level the change moves HR3 by -0.43 to +0.68 dB at code 32, inside what a 65 dB floor allows on a 47.5 dBc figure (1 dB). The floor itself varies from deck to deck: in the clean-clone run of this change the sign-off's own deck at ss, 120 MHz read 46.78 dBc where the reference reads 47.93 dBc, a vector distance of about one trim step (64.7 dB under the fundamental), the size of the ff floor above. Such a figure is good to about 1 dB, against 14.8 dB of margin on row hr3_nominal at ss and 9.6 dB on hr3_nominal_tt. Earlier in the design, trtol 7 had let HR3 move 1.1 dB between windows at ss with a floor of 62.6 dB (the design failure below). On the final circuits it does not, and the options of both runs of a pair are now set after the reset, which they may not have been in that experiment.
+
+seed_cal judges 64 to 69 dBc, so it needs a floor near 79 dB, which only reltol 1e-4 gives (99.0 dB against trtol 1 at tt, 40 MHz, in the earlier comparison). At 3e-4 the pair of seed 1 moved 0.52 dB between windows and read 1.6 dB high, so seed_cal keeps reltol 1e-4 with trtol 7. The 120 MHz comparison at 3e-4 was stopped once 40 MHz had voided a pair. The reference at ff, 120 MHz on model_agree's code was stopped unfinished to free the machine for the clean-clone run, so the channel's code 32 stands for ff at 120 MHz.
+
+Neither a larger trtol nor a larger step limit saves time, because the clock edges set the step: trtol 20 (model_agree code, ff, 40 MHz) cost 202 s for a floor of 62.9 dB, a 0.2 ns step limit at 120 MHz (channel, tt) cost 617 s for 72.7 dB, and a 0.6 ns limit at 40 MHz (model_agree code, tt) cost 249 s for 66.1 dB. The 2.5 us start-up run at tt cost 602 s with its 0.3 ns limit and 608 s with 0.6 ns, for the same start-up time (0.208 us) and gain within 0.002 dB.
+
+Each pair settles 0.1 us before its two windows, and seed_cal's 0.2 us. Cut from the same runs, 0.05 us of settling leaves the windows of the reltol 1e-3, trtol 7 pairs up to 0.45 dB apart at 120 MHz (channel, ss) and 0.13 to 0.26 dB at 40 MHz, close to the 0.5 dB void, and no settling at all 2.8 to 4.5 dB. seed_cal's calibrated pairs at 40 MHz move 1.4 and 2.0 dB between windows with 0.1 us. Every settle time therefore stays as it was.
+
+## Cost of the sign-off
+
+In the clean-clone run of revision d8aabe5 held to two cores (`taskset -c 0,1 bash .ci/run`, from 00:38 UTC), each job had a core to itself, and the run times of its first benches were: 7.9 to 8.7 minutes a channel pair at 120 MHz, 9.0 to 9.5 minutes a 2.5 us start-up run, 24 minutes a seed_cal job at 120 MHz and 8.5 at 40 MHz, 7.7 to 11.1 minutes a model_cal job (twelve parameter decks and the search), and 12 to 13 minutes a model_agree job at 40 MHz, whose 120 MHz jobs need about 26. The first 23 minutes shared the machine with up to seven of the comparison runs above. After 121 minutes the run had used 236 CPU-minutes and was still in model_agree, with four of its six jobs started, so it was stopped. The drawn core's configuration, run alone afterwards in the same clone and held to the same two cores, took 57 s and 1.3 CPU-minutes. The machine itself is slower than the one that timed the issue's figures: the trtol-7 pair that took 315 CPU-seconds there takes about 500 here.
+
+On this machine the transistor runs of the locked rows alone need about 290 CPU-minutes at the cheapest step control that keeps their floors: in the run on six cores below, 55 for the channel bench, 106 for model_agree, 75 for seed_cal and 58 for model_cal. Neither the step control nor the settle times leave more to take, so the 150 CPU-minutes of the budget would need a channel netlist that simulates faster or fewer transistor figures, and the rows fix the figures. A second clean clone of the same revision, held to six cores (`taskset -c 2-7 bash .ci/run`), ended SIGNOFF PASS on both configurations in 4287 s with `make test` at 333.9 CPU-minutes: model_agree 105.7, seed_cal 74.7, model_cal 57.7 and the channel bench 55.0 minutes of runs, the flow 12.0, the block benches 22.0, and the five planted faults 9.6 minutes side by side, where the start-up fault alone had cost three 2.5 us runs in a row before.
+
 ## Nominal HR3 and gain on the drawn core
 
 The first cut read 57.7 to 59.7 dBc at 120 MHz with the schematic array. With the trim banks rebuilt and the core extracted, the same rows read 47.6 to 47.9 dBc (sign-off run of revision 4092917), still well above 32 and 38 dBc. The unit's output impedance at 2 fLO + IF, through which the virtual-ground products fold back (R5), fell from 15.2 kohm to 10.5 kohm with the new banks' junctions and to 5.0 kohm with the core's wiring (gm_paths at tt, 120 MHz, magnitude; its real part stays near 28 kohm). The trim reaches this residual with 26 codes to spare on the worst of 30 mismatch seeds (trim_reach). Conversion gain fell by about 1.5 dB for the same reasons and reads 15.0 dB at ff, 120 MHz, 1 dB inside the specification's 14 dB.
@@ -172,3 +225,7 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 | A calibrated seed near 66 to 69 dBc wandered by 0.3 to 0.8 dB between IF periods, and a 0.5 us pair at 120 MHz was void | At reltol 1e-3 the numerical noise sits about 94 dB under the fundamental at 40 MHz, 25 dB under such an H3 | seed_cal's pairs run at reltol 1e-4 with trtol 7: windows within 0.19 to 0.27 dB after 0.6 us at tt, for about the cost of trtol 1 |
 | The 2.5 us start-up run cost 13 CPU-minutes at 40 MHz | The 0.1 ns print step is also ngspice's default step limit, which sets the step between the clock edges at 40 MHz | A 0.3 ns step limit at 40 MHz: 6.4 CPU-minutes, settle time unchanged, gain 0.001 dB and current 0.02% off; a 40 MHz pair costs 18% less and a calibrated seed's HR3 moved 0.06 dB. At 120 MHz it saves nothing |
 | The planted start-up fault voided its start-up run at every corner, and the faults check does not count a row without a figure as caught | The channel bench refused the whole 40 MHz run once a bias node drifted in its last window | A start-up run whose bias nodes still drift at its end prints the run's length (2.5 us) as its start-up time and nothing else, so the row fails with a figure |
+| Held to two cores, the clean-clone sign-off needed 157 minutes and 298.5 CPU-minutes, past CI's 120 minutes | Every HR3 pair of the channel and model_agree ran at trtol 1, twice what their floors need, model_agree started its three pairs at once inside one sign-off job, and the start-up fault reran the 2.5 us run at three corners | Those pairs at reltol 1e-3 with trtol 7 (see Step control), a command bench's runs one after another, and the start-up fault on the row's own copy at tt |
+| model_agree's three ngspice runs at once took the load to 20 on eight cores, and a 120 MHz pair took 16 to 19 minutes against 7.3 in the channel bench | The sign-off counts a command bench as one job on one core | Its runs go one after another |
+| seed_cal's pair at reltol 3e-4 read 1.6 dB high, and its windows moved 0.52 dB (seed 1, tt, 40 MHz) | At 66 dBc the H3 response is 69 uV at the IF on a 0.14 V fundamental, and that tolerance moved it by 12 uV | seed_cal stays at reltol 1e-4 |
+| `make sim` stopped on a fresh clone with "there is no file build/layout/druhm_gm_core_merged.spice" | The target had no layout prerequisite | `make sim` builds the layout first |
