@@ -14,7 +14,7 @@ FLOOR_DIR := build/floor
 CPU_SECONDS := awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += 60 * part[1] + part[2] } printf "%.1f", total }'
 TEST_PARTS := build/test_parts.txt
 
-.PHONY: sim test layout pytest signoff pending cpu floor crossed model-params datasheet plots clean
+.PHONY: sim test layout pytest signoff pending cpu floor crossed seeds model-params datasheet plots clean
 
 sim: layout
 	signoff sim signoff/druhm.toml channel --corner $(CORNER)
@@ -98,6 +98,16 @@ floor: layout
 # Block benches at the crossed corners, outside CI; the table goes to doc/.
 crossed:
 	$(PYTHON) tools/crossed_corners.py --channel
+
+# seed_cal at tt over mismatch seeds 1 to 10 at both fLO, outside CI: about
+# five CPU-hours, so it is run once per change of the model. signoff sim
+# exits 1 when a die misses row hr3_seed, and the table still lists it.
+SEEDS_RUN := build/signoff/druhm.sim.seed_cal/spec/seed_cal
+JOBS ?= $(shell nproc)
+
+seeds: layout
+	signoff sim signoff/druhm.toml seed_cal --corner tt --samples 10 --at flo=40e6,120e6 -j $(JOBS) || true
+	$(PYTHON) tools/seed_table.py --runs $(SEEDS_RUN) --run-name "$(RUN_NAME)" -o doc/seed-table.md
 
 # Each corner's nominal model parameters for cal_bench, generated into
 # tests/cases/model_params/ and committed with this target as their source.

@@ -17,14 +17,16 @@ module cal_bench;
   logic               clk_adc = 0;
   logic               rst_n = 1;
   logic               cal_en = 0;
+  logic               cal_hr5 = 0;
   logic signed [13:0] adc;
   logic        [5:0]  c0, c90;
   logic               done;
+  logic               tone_hr5;
 
   always #(CLOCK_NS / 2) clk_adc = ~clk_adc;
 
-  druhm_model model (.clk_adc, .c0, .c90, .adc);
-  druhm_cal_search search (.clk_adc, .rst_n, .cal_en, .adc, .c0, .c90, .done);
+  druhm_model model (.clk_adc, .c0, .c90, .tone_hr5, .adc);
+  druhm_cal_search search (.clk_adc, .rst_n, .cal_en, .cal_hr5, .adc, .c0, .c90, .done, .tone_hr5);
   druhm_model_monitor monitor (.clk_adc, .c0, .c90, .done);
 
   // failure count
@@ -62,18 +64,57 @@ module cal_bench;
     return a > b ? a - b : b - a;
   endfunction
 
+  function int harmonic(bit hr5);
+    return hr5 ? 5 : 3;
+  endfunction
+
+  function string mode_name(bit hr5);
+    return hr5 ? "HR5" : "HR3";
+  endfunction
+
   // Unknown outputs are counted on every cycle once the first reset has
   // been applied, and judged at the end of each case.
   bit watching = 0;
   int unknown_cycles = 0;
 
   always @(negedge clk_adc)
-    if (watching && ($isunknown(c0) || $isunknown(c90) || $isunknown(done)))
+    if (watching && ($isunknown(c0) || $isunknown(c90) || $isunknown(done) || $isunknown(tone_hr5)))
       unknown_cycles++;
+
+  // tone_hr5 must follow cal_hr5 as it stood at the last start of a search,
+  // and read 0 from a reset until then. It is judged on every cycle from
+  // SYNC_CYCLES after a rise of cal_en (twice that after a reset release with
+  // cal_en high) until the next start, whatever cal_hr5 does meanwhile.
+  logic    tone_expected = 1'b0;
+  realtime tone_from = 0;
+  int      tone_cycles = 0;
+
+  always @(negedge rst_n) begin
+    tone_expected = 1'b0;
+    tone_from = $realtime + CLOCK_NS / 2;
+  end
+
+  always @(posedge rst_n)
+    if (cal_en === 1'b1) begin
+      tone_expected = cal_hr5;
+      tone_from = $realtime + 2 * SYNC_CYCLES * CLOCK_NS;
+    end
+
+  always @(posedge cal_en)
+    if (rst_n === 1'b1) begin
+      tone_expected = cal_hr5;
+      tone_from = $realtime + SYNC_CYCLES * CLOCK_NS;
+    end
+
+  always @(negedge clk_adc)
+    if (watching && $realtime >= tone_from && tone_hr5 !== tone_expected)
+      tone_cycles++;
 
   task check_known();
     check(unknown_cycles == 0, $sformatf("outputs unknown on %0d cycles", unknown_cycles));
+    check(tone_cycles == 0, $sformatf("tone_hr5 off the mode of the last start on %0d cycles", tone_cycles));
     unknown_cycles = 0;
+    tone_cycles = 0;
   endtask
 
   // stimulus
@@ -120,13 +161,13 @@ module cal_bench;
     repeat (SYNC_CYCLES + 2) @(negedge clk_adc);
   endtask
 
-  // exhaustive optimum over every code pair, without noise
-  task optimum(output int best0, output int best90);
+  // exhaustive optimum of |V_IF[K]| over every code pair, without noise
+  task optimum(input int k, output int best0, output int best90);
     real smallest, size;
     smallest = 1.0e30;
     for (int code0 = 0; code0 < 64; code0++)
       for (int code90 = 0; code90 < 64; code90++) begin
-        size = cabs(model.v_if(3, code0, code90));
+        size = cabs(model.v_if(k, code0, code90));
         if (size < smallest) begin
           smallest = size;
           best0 = code0;
@@ -165,7 +206,8 @@ module cal_bench;
   // cases
 
   task case_optimum(input string name, input string params, input int seed, input real target0,
-                    input real target90, input real gain_db, input real step_scale, input real offset);
+                    input real target90, input real gain_db, input real step_scale, input real offset,
+                    input bit hr5);
     int best0, best90;
     begin_case(name);
     model.load_params(params);
@@ -180,15 +222,18 @@ module cal_bench;
     if (offset != 0.0)
       model.set_offset(offset);
     model.set_seed(seed);
-    optimum(best0, best90);
+    optimum(harmonic(hr5), best0, best90);
+    cal_hr5 = hr5;
     reset_logic();
     run_search();
     $display("# case %s: gain %.1f dB, optimum %0d %0d at %.1f dBc, search %0d %0d at %.1f dBc after %0d measurements",
-             name, model.gain_db(32, 32), best0, best90, model.hr_db(3, best0, best90), c0, c90,
-             model.hr_db(3, c0, c90), monitor.at_done);
+             name, model.gain_db(32, 32), best0, best90, model.hr_db(harmonic(hr5), best0, best90), c0, c90,
+             model.hr_db(harmonic(hr5), c0, c90), monitor.at_done);
     check(distance(c0, best0) <= 1 && distance(c90, best90) <= 1,
           $sformatf("search ends at %0d %0d, the optimum is %0d %0d", c0, c90, best0, best90));
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
     stop_search();
+    cal_hr5 = 0;
     check_known();
     end_case();
   endtask
@@ -199,7 +244,7 @@ module cal_bench;
     model.load_params(params);
     place_null(target0, target90);
     model.set_seed(SEED);
-    optimum(best0, best90);
+    optimum(3, best0, best90);
     end0 = target0 < 0.0 ? 0 : target0 > 63.0 ? 63 : best0;
     end90 = target90 < 0.0 ? 0 : target90 > 63.0 ? 63 : best90;
     check(best0 == end0 && best90 == end90,
@@ -223,26 +268,33 @@ module cal_bench;
 
   // The sequencing cases run without noise, so that every search of the
   // same die sees the same powers and ends on the same codes.
-  int reference0, reference90;
+  int reference0[2], reference90[2];
 
   task quiet_die(input string params);
     model.load_params(params);
     model.set_noise(0.0);
   endtask
 
-  task case_reference(input string params);
+  task case_reference(input string params, input bit hr5);
     int best0, best90;
-    begin_case("reference search without noise");
+    string name;
+    name = "reference search without noise";
+    if (hr5)
+      name = {name, ", HR5 mode"};
+    begin_case(name);
     quiet_die(params);
-    optimum(best0, best90);
+    optimum(harmonic(hr5), best0, best90);
+    cal_hr5 = hr5;
     reset_logic();
     run_search();
-    reference0 = c0;
-    reference90 = c90;
+    reference0[hr5] = c0;
+    reference90[hr5] = c90;
     $display("# case %s: search %0d %0d, optimum %0d %0d", case_name, c0, c90, best0, best90);
     check(distance(c0, best0) <= 1 && distance(c90, best90) <= 1,
           $sformatf("search ends at %0d %0d, the optimum is %0d %0d", c0, c90, best0, best90));
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
     stop_search();
+    cal_hr5 = 0;
     check_known();
     end_case();
   endtask
@@ -281,8 +333,8 @@ module cal_bench;
     monitor.start();
     wait_done();
     check(done === 1'b1, "no search started at reset release");
-    check(c0 == reference0 && c90 == reference90,
-          $sformatf("ends at %0d %0d, the reference search at %0d %0d", c0, c90, reference0, reference90));
+    check(c0 == reference0[0] && c90 == reference90[0],
+          $sformatf("ends at %0d %0d, the reference search at %0d %0d", c0, c90, reference0[0], reference90[0]));
     hold_steady(HOLD_CYCLES, c0, c90, 1'b1, "done held with cal_en high");
     stop_search();
     check(done === 1'b0, "done did not clear when cal_en fell");
@@ -293,7 +345,11 @@ module cal_bench;
   // cal_en falls mid-window after a number of finished measurements
   task case_abort(input string params, input int after);
     int best0, best90, cycles;
-    begin_case($sformatf("cal_en falls after %0d measurement%s, then rises again", after, after == 1 ? "" : "s"));
+    string unit;
+    unit = "measurements";
+    if (after == 1)
+      unit = "measurement";
+    begin_case($sformatf("cal_en falls after %0d %s, then rises again", after, unit));
     quiet_die(params);
     reset_logic();
     start_search();
@@ -318,9 +374,9 @@ module cal_bench;
     expect_fresh_start("second search");
     wait_done();
     check(done === 1'b1, "the search after the abort did not finish");
-    check(c0 == reference0 && c90 == reference90,
-          $sformatf("the search after the abort ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0,
-                    reference90));
+    check(c0 == reference0[0] && c90 == reference90[0],
+          $sformatf("the search after the abort ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0[0],
+                    reference90[0]));
     stop_search();
     check_known();
     end_case();
@@ -347,9 +403,9 @@ module cal_bench;
     wait_done();
     $display("# case %s: search %0d %0d after %0d measurements", case_name, c0, c90, monitor.at_done);
     check(done === 1'b1, "the search after the glitch did not finish");
-    check(c0 == reference0 && c90 == reference90,
-          $sformatf("the search after the glitch ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0,
-                    reference90));
+    check(c0 == reference0[0] && c90 == reference90[0],
+          $sformatf("the search after the glitch ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0[0],
+                    reference90[0]));
     stop_search();
     check_known();
     end_case();
@@ -408,10 +464,15 @@ module cal_bench;
     end_case();
   endtask
 
-  task case_reset(input string params);
+  task case_reset(input string params, input bit hr5);
     int cycles, wrong;
-    begin_case("reset mid-search and after done");
+    string name;
+    name = "reset mid-search and after done";
+    if (hr5)
+      name = {name, ", HR5 mode"};
+    begin_case(name);
     quiet_die(params);
+    cal_hr5 = hr5;
     reset_logic();
     start_search();
     cycles = 0;
@@ -423,31 +484,117 @@ module cal_bench;
     // asserted between clock edges, since the reset is asynchronous
     #5 rst_n = 0;
     #1;
-    check(c0 === 6'd32 && c90 === 6'd32 && done === 1'b0,
-          $sformatf("codes %b %b, done %b right after the reset", c0, c90, done));
+    check(c0 === 6'd32 && c90 === 6'd32 && done === 1'b0 && tone_hr5 === 1'b0,
+          $sformatf("codes %b %b, done %b, tone_hr5 %b right after the reset", c0, c90, done, tone_hr5));
     wrong = 0;
     repeat (10) begin
       @(negedge clk_adc);
-      if (c0 !== 6'd32 || c90 !== 6'd32 || done !== 1'b0)
+      if (c0 !== 6'd32 || c90 !== 6'd32 || done !== 1'b0 || tone_hr5 !== 1'b0)
         wrong++;
     end
-    check(wrong == 0, $sformatf("codes or done off reset on %0d of 10 cycles", wrong));
+    check(wrong == 0, $sformatf("codes, done or tone_hr5 off reset on %0d of 10 cycles", wrong));
     rst_n = 1;
     monitor.start();
     wait_done();
     check(done === 1'b1, "no search after the reset with cal_en high");
-    check(c0 == reference0 && c90 == reference90,
-          $sformatf("the search after the reset ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0,
-                    reference90));
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
+    check(c0 == reference0[hr5] && c90 == reference90[hr5],
+          $sformatf("the search after the reset ends at %0d %0d, the reference at %0d %0d", c0, c90, reference0[hr5],
+                    reference90[hr5]));
 
     #5 rst_n = 0;
     #1;
-    check(c0 === 6'd32 && c90 === 6'd32 && done === 1'b0,
-          $sformatf("codes %b %b, done %b right after a reset with done high", c0, c90, done));
+    check(c0 === 6'd32 && c90 === 6'd32 && done === 1'b0 && tone_hr5 === 1'b0,
+          $sformatf("codes %b %b, done %b, tone_hr5 %b right after a reset with done high", c0, c90, done, tone_hr5));
     cal_en = 0;
     repeat (4) @(negedge clk_adc);
     rst_n = 1;
     hold_steady(HOLD_CYCLES, 6'd32, 6'd32, 1'b0, "idle after the reset");
+    cal_hr5 = 0;
+    check_known();
+    end_case();
+  endtask
+
+  // The same die is searched in one mode and then in the other, without a
+  // reset, and each search must land on the optimum of its own harmonic.
+  task case_both_modes(input string params, input int seed, input bit first);
+    int best0[2], best90[2];
+    bit hr5;
+    begin_case($sformatf("%s search, then %s search on the same die", mode_name(first), mode_name(!first)));
+    model.load_params(params);
+    model.set_seed(seed);
+    optimum(3, best0[0], best90[0]);
+    optimum(5, best0[1], best90[1]);
+    check(distance(best0[0], best0[1]) > 2 || distance(best90[0], best90[1]) > 2,
+          $sformatf("the HR3 optimum %0d %0d and the HR5 optimum %0d %0d lie too close to tell the modes apart",
+                    best0[0], best90[0], best0[1], best90[1]));
+    reset_logic();
+    for (int i = 0; i < 2; i++) begin
+      hr5 = i == 0 ? first : !first;
+      cal_hr5 = hr5;
+      repeat (SYNC_CYCLES) @(negedge clk_adc);
+      run_search();
+      $display("# case %s: %s optimum %0d %0d at %.1f dBc, search %0d %0d at %.1f dBc after %0d measurements",
+               case_name, mode_name(hr5), best0[hr5], best90[hr5], model.hr_db(harmonic(hr5), best0[hr5], best90[hr5]),
+               c0, c90, model.hr_db(harmonic(hr5), c0, c90), monitor.at_done);
+      check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
+      check(distance(c0, best0[hr5]) <= 1 && distance(c90, best90[hr5]) <= 1,
+            $sformatf("the %s search ends at %0d %0d, its optimum is %0d %0d", mode_name(hr5), c0, c90, best0[hr5],
+                      best90[hr5]));
+      stop_search();
+    end
+    cal_hr5 = 0;
+    check_known();
+    end_case();
+  endtask
+
+  // cal_hr5 changes mid-window after a number of finished measurements, and
+  // the search must still end on the codes that its own mode gives
+  task case_mode_change(input string params, input bit hr5, input int after);
+    int cycles;
+    begin_case($sformatf("cal_hr5 %s after %0d measurements of an %s search", hr5 ? "falls" : "rises", after,
+                         mode_name(hr5)));
+    check(reference0[0] != reference0[1] || reference90[0] != reference90[1],
+          "the HR3 and HR5 references coincide, so the codes cannot show a change of harmonic");
+    quiet_die(params);
+    cal_hr5 = hr5;
+    reset_logic();
+    start_search();
+    cycles = 0;
+    while (!(monitor.measurements() >= after && monitor.held() >= 100) && done !== 1'b1
+           && cycles < SEARCH_CYCLES) begin
+      @(negedge clk_adc);
+      cycles++;
+    end
+    check(done !== 1'b1, "the search ended before the mode changed");
+    cal_hr5 = !hr5;
+    wait_done();
+    $display("# case %s: search %0d %0d after %0d measurements, the %s reference %0d %0d", case_name, c0, c90,
+             monitor.at_done, mode_name(hr5), reference0[hr5], reference90[hr5]);
+    check(done === 1'b1, "the search did not finish");
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done, the search started in the %s mode", tone_hr5,
+                                      mode_name(hr5)));
+    check(c0 == reference0[hr5] && c90 == reference90[hr5],
+          $sformatf("the search ends at %0d %0d, the %s reference at %0d %0d", c0, c90, mode_name(hr5),
+                    reference0[hr5], reference90[hr5]));
+    hold_steady(HOLD_CYCLES, c0, c90, 1'b1, "done held after the mode change");
+    stop_search();
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b after cal_en fell, before the next start", tone_hr5));
+    hold_steady(HOLD_CYCLES, c0, c90, 1'b0, "idle before the next start");
+
+    start_search();
+    expect_fresh_start("search in the new mode");
+    wait_done();
+    $display("# case %s: next search %0d %0d after %0d measurements, the %s reference %0d %0d", case_name, c0, c90,
+             monitor.at_done, mode_name(!hr5), reference0[!hr5], reference90[!hr5]);
+    check(done === 1'b1, "the search in the new mode did not finish");
+    check(tone_hr5 === !hr5, $sformatf("tone_hr5 %b at done of the search in the %s mode", tone_hr5,
+                                       mode_name(!hr5)));
+    check(c0 == reference0[!hr5] && c90 == reference90[!hr5],
+          $sformatf("the search in the new mode ends at %0d %0d, the %s reference at %0d %0d", c0, c90,
+                    mode_name(!hr5), reference0[!hr5], reference90[!hr5]));
+    stop_search();
+    cal_hr5 = 0;
     check_known();
     end_case();
   endtask
@@ -484,16 +631,16 @@ module cal_bench;
 
       // each corner's nominal die
       foreach (files[i])
-        case_optimum($sformatf("nominal %s", files[i]), files[i], SEED + i, -1000.0, -1000.0, 0.0, 1.0, 0.0);
+        case_optimum($sformatf("nominal %s", files[i]), files[i], SEED + i, -1000.0, -1000.0, 0.0, 1.0, 0.0, 0);
 
       // lowest gain, nulls between codes (R1)
       for (int seed = 0; seed < 3; seed++) begin
         case_optimum($sformatf("14 dB, null half a code off on both axes, seed %0d", seed), base, SEED + 10 + seed,
-                     39.5, 21.5, LOWEST_GAIN_DB, 1.0, R1_OFFSET_V);
+                     39.5, 21.5, LOWEST_GAIN_DB, 1.0, R1_OFFSET_V, 0);
         case_optimum($sformatf("14 dB, null at 27.3 44.6, seed %0d", seed), base, SEED + 20 + seed,
-                     27.3, 44.6, LOWEST_GAIN_DB, 1.0, R1_OFFSET_V);
+                     27.3, 44.6, LOWEST_GAIN_DB, 1.0, R1_OFFSET_V, 0);
         case_optimum($sformatf("14 dB, steps x2.4 for an optimum near 60 dBc, seed %0d", seed), base,
-                     SEED + 30 + seed, 35.5, 28.5, LOWEST_GAIN_DB, 2.4, R1_OFFSET_V);
+                     SEED + 30 + seed, 35.5, 28.5, LOWEST_GAIN_DB, 2.4, R1_OFFSET_V, 0);
       end
 
       // nulls beyond the trim range
@@ -502,8 +649,21 @@ module cal_bench;
       case_saturation("null below code 0 of c90", base, 26.0, -6.0);
       case_saturation("null above code 63 of c90", base, 38.0, 70.0);
 
+      // HR5 mode on each corner's nominal die, and at the lowest gain
+      foreach (files[i])
+        case_optimum($sformatf("HR5 mode, nominal %s", files[i]), files[i], SEED + 40 + i, -1000.0, -1000.0, 0.0,
+                     1.0, 0.0, 1);
+      for (int seed = 0; seed < 3; seed++)
+        case_optimum($sformatf("HR5 mode, 14 dB, seed %0d", seed), base, SEED + 50 + seed, -1000.0, -1000.0,
+                     LOWEST_GAIN_DB, 1.0, R1_OFFSET_V, 1);
+
+      // both modes on one die, in both orders
+      case_both_modes(base, SEED + 60, 0);
+      case_both_modes(base, SEED + 61, 1);
+
       // enable sequences and reset (R8, R10)
-      case_reference(base);
+      case_reference(base, 0);
+      case_reference(base, 1);
       case_held(base);
       case_abort(base, 1);
       case_abort(base, 5);
@@ -511,7 +671,12 @@ module cal_bench;
       case_glitch(base, 3);
       case_pulse(base, 3);
       case_two_searches(base);
-      case_reset(base);
+      case_reset(base, 0);
+
+      // mode changes mid-search and reset in the HR5 mode (R23)
+      case_mode_change(base, 0, 5);
+      case_mode_change(base, 1, 5);
+      case_reset(base, 1);
     end
 
     $display("# %0d cases, %0d failed", cases, failed_cases.size());

@@ -6,27 +6,31 @@ module cal_reset;
   logic               clk_adc = 1'b0;
   logic               rst_n   = 1'bx;
   logic               cal_en  = 1'bx;
+  logic               cal_hr5 = 1'bx;
   logic signed [13:0] adc     = 'x;
   logic        [5:0]  c0, c90;
   logic               done;
+  logic               tone_hr5;
   integer             x_outputs = 0;
   integer             checks = 0;
 
   druhm_cal_search dut (
-    .clk_adc(clk_adc),
-    .rst_n  (rst_n),
-    .cal_en (cal_en),
-    .adc    (adc),
-    .c0     (c0),
-    .c90    (c90),
-    .done   (done)
+    .clk_adc (clk_adc),
+    .rst_n   (rst_n),
+    .cal_en  (cal_en),
+    .cal_hr5 (cal_hr5),
+    .adc     (adc),
+    .c0      (c0),
+    .c90     (c90),
+    .done    (done),
+    .tone_hr5(tone_hr5)
   );
 
   // 41.29 MHz
   always #12.1 clk_adc = ~clk_adc;
 
   task automatic check_outputs;
-    x_outputs += $countbits({c0, c90, done}, 1'bx, 1'bz);
+    x_outputs += $countbits({c0, c90, done, tone_hr5}, 1'bx, 1'bz);
     checks    += 1;
   endtask
 
@@ -47,8 +51,9 @@ module cal_reset;
     check_cycles(3);
 
     // defined inputs during reset
-    cal_en = 1'b1;
-    adc    = 14'sd1000;
+    cal_en  = 1'b1;
+    cal_hr5 = 1'b1;
+    adc     = 14'sd1000;
     check_cycles(4);
 
     // release with cal_en high starts a search

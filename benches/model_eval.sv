@@ -7,7 +7,7 @@ module model_eval;
   logic        [5:0]  c90 = 6'd32;
   logic signed [13:0] adc;
 
-  druhm_model model (.clk_adc, .c0, .c90, .adc);
+  druhm_model model (.clk_adc, .c0, .c90, .tone_hr5(1'b0), .adc);
 
   initial begin
     string params, codes, line, first, second, extra;

@@ -13,15 +13,17 @@ module model_null;
   logic               clk_adc = 0;
   logic               rst_n = 1;
   logic               cal_en = 0;
+  logic               cal_hr5 = 0;
   logic signed [13:0] adc;
   logic        [5:0]  c0, c90;
   logic               done;
+  logic               tone_hr5;
   int                 failures = 0;
 
   always #(CLOCK_NS / 2) clk_adc = ~clk_adc;
 
-  druhm_model model (.clk_adc, .c0, .c90, .adc);
-  druhm_cal_search search (.clk_adc, .rst_n, .cal_en, .adc, .c0, .c90, .done);
+  druhm_model model (.clk_adc, .c0, .c90, .tone_hr5, .adc);
+  druhm_cal_search search (.clk_adc, .rst_n, .cal_en, .cal_hr5, .adc, .c0, .c90, .done, .tone_hr5);
   druhm_model_monitor monitor (.clk_adc, .c0, .c90, .done);
 
   task check(input bit condition, input string what);

@@ -241,9 +241,12 @@ foreach harmonic 2 4
 end
 
 * LO edges at the mixer gates, as trim_reach takes them
+* Each edge is interpolated between time points, so the step is held to
+* 10 ps. At 40 ps the edges of a mismatch die read up to 3.4 ps off a 2 ps
+* run at reltol 1e-4 (120 MHz), and at 10 ps within 0.16 ps.
 let fvector = 21 / (8 * $flo)
 set tstop = $&fvector
-tran 40p $tstop
+tran 10p $tstop
 set wr_singlescale
 set wr_vecnames
 wrdata lo_edges.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)

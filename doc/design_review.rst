@@ -307,10 +307,16 @@ next work was then read once more by a reviewer who had no part in it.
        transistors read 56.6 and 62.4 dBc at the model's codes, where the
        model predicted 65.4 and 84.3 dBc.
      - hr3_seed holds with a margin that depends on the die
-     - Not mended yet: the model's vector field is to be brought within half
-       a trim step. It stands on the pending list beside the model's
-       residual.
-     - seed_cal's dies, and a recorded table over more dies outside CI
+     - Partly mended. The parameter deck's LO edges now come from a run
+       held to a 10 ps step, since 40 ps left them up to 3.4 ps off. The
+       draws of every block, the mixer included, are the channel's, and each
+       die's bit steps and path phasors agree with its channel within 3% and
+       1.1 degrees. What remains is an error of about one trim step in the
+       vector that the model gives at a fixed code, present on the nominal
+       die too. The null on mismatch dies stays on the pending list with
+       these three attempts and the table of dies.
+     - seed_cal's dies; make seeds, a table of seed_cal's measurement on
+       ten dies at both fLO (design notes, the null on mismatch dies)
      - no
    * - R21
      - A floor chosen for magnitudes lets in vector errors. model_agree
@@ -336,18 +342,22 @@ next work was then read once more by a reviewer who had no part in it.
        changes mid-search, the next window measures the other harmonic's
        residual and the search may keep it as an improvement.
      - breaks a mode change
-     - Not built yet: the mode is to be synchronised like cal_en, latched
-       when a search starts, and drive a tone-select output that the benches
-       follow.
-     - a cal_bench case with the mode changed mid-search
-     - no
+     - cal_hr5 is synchronised like cal_en and latched into the output
+       tone_hr5 when a search starts, and the model takes its calibration
+       tone from tone_hr5. A change during a search acts at the next start.
+     - cal_bench cases with the mode changed mid-search in both directions,
+       both modes in both orders, and tone_hr5 checked on every cycle;
+       cal_reset counts tone_hr5
+     - yes
    * - R24
      - A vector residual at far codes measures step scale more than the
        null. At (52, 32), tt, 120 MHz, 0.444 dB of magnitude difference is
        already one trim step, while the nominal die reads 69.75 dBc at the
        model's own codes.
      - a row that can be gamed, or that fails while the null is good
-     - Not built yet: the null is to be judged where the search lands, on
-       mismatch dies, and the far-code residual only printed.
-     - seed_cal, and the table of dies
-     - no
+     - The null is judged where the search lands, on mismatch dies
+       (row hr3_seed, and make seeds outside CI). model_agree prints the
+       vector residual at its far codes after one common rotation, with its
+       step control's floor, and judges nothing by it.
+     - seed_cal, the table of dies, model_agree's printed residuals
+     - yes

@@ -2,15 +2,17 @@
 // Each path's current for a tone at K fLO + IF is commuted by its quad's
 // switching function into the IF and into the even harmonics of the shared
 // virtual ground. Each quad samples that voltage onto its path node's
-// capacitance at every commutation and returns the charge to the IF, and the
-// node's conductance returns the IF voltage. The TIA's transimpedance turns
-// the sum into V_IF[K].
+// capacitance at every commutation and returns the charge to the IF, the
+// node's conductance returns the IF voltage, and the rest of the node's
+// measured admittance at fLO and 3 fLO returns as phasors. The TIA's
+// transimpedance turns the sum into V_IF[K].
 module druhm_model
   import druhm_model_complex::*;
 (
   input  logic               clk_adc,
   input  logic        [5:0]  c0,
   input  logic        [5:0]  c90,
+  input  logic               tone_hr5,
   output logic signed [13:0] adc
 );
 
@@ -24,10 +26,9 @@ module druhm_model
   // n = -RETURN - 5 up to RETURN - 1.
   localparam int RETURN = 40;
   localparam int SPAN = RETURN + 5;
-  localparam int TONE_HARMONIC = 3;
   localparam real IF_HZ = 5.0e6;
 
-  // parameter file
+  // from the parameter file
   real      flo;
   complex_t gain[0:2][1:5];
   complex_t bit_step[0:2][0:BITS-1][1:5];
@@ -54,253 +55,6 @@ module druhm_model
   complex_t transfer[0:2][1:5];
   bit       loaded = 0;
   int       revision = 0;
-
-  string names[$];
-  real   values[$];
-  int    counts[$];
-
-  function string path_name(int p);
-    return p == PATH_A ? "a" : p == PATH_B ? "b" : "c";
-  endfunction
-
-  // parameter file reading
-
-  function void declare(string name);
-    names.push_back(name);
-    values.push_back(0.0);
-    counts.push_back(0);
-  endfunction
-
-  function void declare_complex(string name);
-    declare({name, "_re"});
-    declare({name, "_im"});
-  endfunction
-
-  function void declare_all();
-    names.delete();
-    values.delete();
-    counts.delete();
-    declare("flo");
-    for (int p = 0; p < 3; p++)
-      for (int k = 1; k <= 5; k += 2)
-        declare_complex($sformatf("g_%s_h%0d", path_name(p), k));
-    for (int p = 0; p < 3; p += 2)
-      for (int i = 0; i < BITS; i++)
-        for (int k = 1; k <= 5; k += 2)
-          declare_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
-    for (int line = 0; line < 8; line++) begin
-      declare($sformatf("lo%0d_rise", line));
-      declare($sformatf("lo%0d_fall", line));
-    end
-    for (int p = 0; p < 3; p++)
-      for (int q = 1; q <= 3; q += 2) begin
-        declare_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
-        declare_complex($sformatf("y_%s_h%0d_m", path_name(p), q));
-      end
-    declare_complex("zx_h0");
-    declare_complex("zx_h2_p");
-    declare_complex("zx_h2_m");
-    declare_complex("zx_h4_p");
-    declare_complex("zx_h4_m");
-    declare_complex("zt");
-    declare("tone_v");
-    declare("offset_v");
-    declare("noise_v");
-  endfunction
-
-  // The search starts after the last name found, since files and readers
-  // mostly follow the order of declaration.
-  int hint = 0;
-
-  function int find(string name);
-    int i;
-    for (int tried = 0; tried < names.size(); tried++) begin
-      i = (hint + tried) % names.size();
-      if (names[i] == name) begin
-        hint = i + 1;
-        return i;
-      end
-    end
-    return -1;
-  endfunction
-
-  function real value(string name);
-    return values[find(name)];
-  endfunction
-
-  function complex_t value_complex(string name);
-    return cx(value({name, "_re"}), value({name, "_im"}));
-  endfunction
-
-  function string strip_comment(string line);
-    for (int i = 0; i < line.len(); i++)
-      if (line[i] == "#")
-        return line.substr(0, i - 1);
-    return line;
-  endfunction
-
-  function bit is_digit(byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  // atoreal alone would read "1.5x" as 1.5 and "abc" as 0, so a value must
-  // be a plain decimal number with an optional exponent.
-  function bit is_number(string text);
-    int i, digits, exponent_digits;
-    i = 0;
-    digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-"))
-      i++;
-    while (i < text.len() && is_digit(text[i])) begin
-      i++;
-      digits++;
-    end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        digits++;
-      end
-    end
-    if (digits == 0)
-      return 0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-"))
-        i++;
-      exponent_digits = 0;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0)
-        return 0;
-    end
-    return i == text.len();
-  endfunction
-
-  // An edge printed with a dozen digits can round up to exactly 1/flo,
-  // which is taken as 0.
-  function real edge_time(string path, string name);
-    real time_s;
-    time_s = value(name);
-    if (time_s < 0.0 || time_s > (1.0 + 1.0e-9) / flo)
-      $fatal(1, "%s: %s must lie in [0, 1/flo)", path, name);
-    return time_s >= 1.0 / flo ? 0.0 : time_s;
-  endfunction
-
-  task load_params(input string path);
-    int fd, fields, index, number;
-    string line, name, text, extra;
-
-    declare_all();
-    fd = $fopen(path, "r");
-    if (fd == 0)
-      $fatal(1, "%s: cannot open the parameter file", path);
-    number = 0;
-    while ($fgets(line, fd)) begin
-      number++;
-      fields = $sscanf(strip_comment(line), "%s %s %s", name, text, extra);
-      if (fields <= 0)
-        continue;
-      if (fields != 2)
-        $fatal(1, "%s:%0d: expected a name and a value", path, number);
-      index = find(name);
-      if (index < 0)
-        $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
-      if (counts[index] != 0)
-        $fatal(1, "%s:%0d: %s is given twice", path, number, name);
-      if (!is_number(text))
-        $fatal(1, "%s:%0d: %s is not a number (%s)", path, number, name, text);
-      values[index] = text.atoreal();
-      counts[index] = 1;
-    end
-    $fclose(fd);
-    foreach (names[i])
-      if (counts[i] == 0)
-        $fatal(1, "%s: %s is missing", path, names[i]);
-
-    flo = value("flo");
-    if (!(flo > 0.0))
-      $fatal(1, "%s: flo must be positive", path);
-    for (int p = 0; p < 3; p++)
-      for (int k = 1; k <= 5; k += 2) begin
-        gain[p][k] = value_complex($sformatf("g_%s_h%0d", path_name(p), k));
-        for (int i = 0; i < BITS; i++)
-          bit_step[p][i][k] = p == PATH_B ? cx(0.0, 0.0)
-                                          : value_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
-      end
-    for (int line = 0; line < 8; line++) begin
-      lo_rise[line] = edge_time(path, $sformatf("lo%0d_rise", line));
-      lo_fall[line] = edge_time(path, $sformatf("lo%0d_fall", line));
-    end
-    if (lo_rise[0] != 0.0)
-      $fatal(1, "%s: lo0_rise must be 0, the reference of every edge", path);
-
-    // Negative harmonics see the conjugate of the admittance at the image.
-    for (int p = 0; p < 3; p++)
-      for (int q = 1; q <= 3; q += 2) begin
-        y_out[p][q] = value_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
-        y_out[p][-q] = cconj(value_complex($sformatf("y_%s_h%0d_m", path_name(p), q)));
-      end
-    z_x[0] = value_complex("zx_h0");
-    z_x[2] = value_complex("zx_h2_p");
-    z_x[-2] = cconj(value_complex("zx_h2_m"));
-    z_x[4] = value_complex("zx_h4_p");
-    z_x[-4] = cconj(value_complex("zx_h4_m"));
-    extend_z_x(path);
-    node_admittance(path);
-    zt = value_complex("zt");
-    tone_v = value("tone_v");
-    offset_v = value("offset_v");
-    noise_v = value("noise_v");
-    if (noise_v < 0.0)
-      $fatal(1, "%s: noise_v must not be negative", path);
-
-    for (int p = 0; p < 3; p++) begin
-      path_delay[p] = 0.0;
-      for (int k = 1; k <= 5; k += 2)
-        path_factor[p][k] = cx(1.0, 0.0);
-      step_factor[p] = 1.0;
-    end
-    zt_factor = 1.0;
-    loaded = 1;
-    update();
-  endtask
-
-  // Above 4 fLO the virtual ground keeps the resistance it has at
-  // 4 fLO + IF, and its reactance falls as a capacitance's.
-  task extend_z_x(input string path);
-    real reference;
-    if (im(z_x[4]) > 0.0)
-      $fatal(1, "%s: zx_h4_p must not be inductive", path);
-    reference = 4.0 * flo + IF_HZ;
-    for (int m = 6; m <= RETURN; m += 2) begin
-      z_x[m] = cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo + IF_HZ));
-      z_x[-m] = cconj(cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo - IF_HZ)));
-    end
-  endtask
-
-  // Each path node as a conductance and a capacitance, fitted to its
-  // admittance at fLO +- IF and 3 fLO +- IF: the conductance as the mean
-  // real part, the capacitance by least squares through the origin.
-  task node_admittance(input string path);
-    real omega, weight, moment;
-    for (int p = 0; p < 3; p++) begin
-      node_g[p] = 0.0;
-      weight = 0.0;
-      moment = 0.0;
-      for (int q = -3; q <= 3; q += 2) begin
-        omega = 2.0 * PI * (q * flo + IF_HZ);
-        node_g[p] += re(y_out[p][q]) / 4.0;
-        weight += omega * omega;
-        moment += omega * im(y_out[p][q]);
-      end
-      node_c[p] = moment / weight;
-      if (node_c[p] < 0.0)
-        $fatal(1, "%s: the output admittance of path %s is inductive", path, path_name(p));
-    end
-  endtask
 
   // equations
 
@@ -345,6 +99,10 @@ module druhm_model
   // period sample v_x[m] at their instants. The node's conductance and the
   // capacitance between commutations see v_x itself, which reaches the IF
   // from m = 0 only.
+  // Where the node's admittance is measured, at n fLO + IF for n = +-1 and
+  // +-3, it departs from G + jwC. The node voltage there is the quad's
+  // switching function times v_x, and the departure's current is commuted
+  // back to the IF by the same function.
   function complex_t returned(int m);
     complex_t sum;
     real period, omega;
@@ -356,8 +114,15 @@ module druhm_model
                              2.0 * node_c[p] / period));
       if (m == 0)
         sum = cadd(sum, cx(node_g[p], 2.0 * PI * IF_HZ * node_c[p]));
+      for (int n = -3; n <= 3; n += 2)
+        sum = cadd(sum, cmul(cmul(lo_coef[p][-n], node_excess(p, n)), lo_coef[p][n - m]));
     end
     return sum;
+  endfunction
+
+  // measured admittance of path P's node at n fLO + IF less its G + jwC
+  function complex_t node_excess(int p, int n);
+    return csub(y_out[p][n], cx(node_g[p], 2.0 * PI * (n * flo + IF_HZ) * node_c[p]));
   endfunction
 
   // V_IF[K] for path currents I_P at K fLO + IF
@@ -468,9 +233,15 @@ module druhm_model
     return db20(cabs(v_if(1, code0, code90)));
   endfunction
 
+  // The calibration tone sits at 3 fLO + IF, or at 5 fLO + IF while the
+  // logic's tone_hr5 is high.
+  function int tone_harmonic(logic hr5);
+    return hr5 ? 5 : 3;
+  endfunction
+
   // noiseless sum of squared ADC codes over one measurement window
   function real window_power(int code0, int code90);
-    return adc_bench.window_power(cscale(v_if(TONE_HARMONIC, code0, code90), tone_v));
+    return adc_bench.window_power(cscale(v_if(tone_harmonic(tone_hr5), code0, code90), tone_v));
   endfunction
 
   // knobs, applied after loading
@@ -515,16 +286,149 @@ module druhm_model
     noise_v = volts;
   endtask
 
+  // parameter file
+
+  function string path_name(int p);
+    return p == PATH_A ? "a" : p == PATH_B ? "b" : "c";
+  endfunction
+
+  function void declare_all();
+    params.forget();
+    params.declare("flo");
+    for (int p = 0; p < 3; p++)
+      for (int k = 1; k <= 5; k += 2)
+        params.declare_complex($sformatf("g_%s_h%0d", path_name(p), k));
+    for (int p = 0; p < 3; p += 2)
+      for (int i = 0; i < BITS; i++)
+        for (int k = 1; k <= 5; k += 2)
+          params.declare_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
+    for (int line = 0; line < 8; line++) begin
+      params.declare($sformatf("lo%0d_rise", line));
+      params.declare($sformatf("lo%0d_fall", line));
+    end
+    for (int p = 0; p < 3; p++)
+      for (int q = 1; q <= 3; q += 2) begin
+        params.declare_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
+        params.declare_complex($sformatf("y_%s_h%0d_m", path_name(p), q));
+      end
+    params.declare_complex("zx_h0");
+    params.declare_complex("zx_h2_p");
+    params.declare_complex("zx_h2_m");
+    params.declare_complex("zx_h4_p");
+    params.declare_complex("zx_h4_m");
+    params.declare_complex("zt");
+    params.declare("tone_v");
+    params.declare("offset_v");
+    params.declare("noise_v");
+  endfunction
+
+  task load_params(input string path);
+    declare_all();
+    params.read(path);
+
+    flo = params.value("flo");
+    if (!(flo > 0.0))
+      $fatal(1, "%s: flo must be positive", path);
+    for (int p = 0; p < 3; p++)
+      for (int k = 1; k <= 5; k += 2) begin
+        gain[p][k] = params.value_complex($sformatf("g_%s_h%0d", path_name(p), k));
+        for (int i = 0; i < BITS; i++)
+          bit_step[p][i][k] = p == PATH_B ? cx(0.0, 0.0)
+                                          : params.value_complex($sformatf("s_%s_b%0d_h%0d", path_name(p), i, k));
+      end
+    for (int line = 0; line < 8; line++) begin
+      lo_rise[line] = params.edge_time(path, $sformatf("lo%0d_rise", line), flo);
+      lo_fall[line] = params.edge_time(path, $sformatf("lo%0d_fall", line), flo);
+    end
+    if (lo_rise[0] != 0.0)
+      $fatal(1, "%s: lo0_rise must be 0, the reference of every edge", path);
+
+    // Negative harmonics see the conjugate of the admittance at the image.
+    for (int p = 0; p < 3; p++)
+      for (int q = 1; q <= 3; q += 2) begin
+        y_out[p][q] = params.value_complex($sformatf("y_%s_h%0d_p", path_name(p), q));
+        y_out[p][-q] = cconj(params.value_complex($sformatf("y_%s_h%0d_m", path_name(p), q)));
+      end
+    z_x[0] = params.value_complex("zx_h0");
+    z_x[2] = params.value_complex("zx_h2_p");
+    z_x[-2] = cconj(params.value_complex("zx_h2_m"));
+    z_x[4] = params.value_complex("zx_h4_p");
+    z_x[-4] = cconj(params.value_complex("zx_h4_m"));
+    extend_z_x(path);
+    node_admittance(path);
+    zt = params.value_complex("zt");
+    tone_v = params.value("tone_v");
+    offset_v = params.value("offset_v");
+    noise_v = params.value("noise_v");
+    if (noise_v < 0.0)
+      $fatal(1, "%s: noise_v must not be negative", path);
+
+    for (int p = 0; p < 3; p++) begin
+      path_delay[p] = 0.0;
+      for (int k = 1; k <= 5; k += 2)
+        path_factor[p][k] = cx(1.0, 0.0);
+      step_factor[p] = 1.0;
+    end
+    zt_factor = 1.0;
+    loaded = 1;
+    update();
+  endtask
+
+  // Above 4 fLO the virtual ground keeps the resistance it has at
+  // 4 fLO + IF, and its reactance falls as a capacitance's.
+  task extend_z_x(input string path);
+    real reference;
+    if (im(z_x[4]) > 0.0)
+      $fatal(1, "%s: zx_h4_p must not be inductive", path);
+    reference = 4.0 * flo + IF_HZ;
+    for (int m = 6; m <= RETURN; m += 2) begin
+      z_x[m] = cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo + IF_HZ));
+      z_x[-m] = cconj(cx(re(z_x[4]), im(z_x[4]) * reference / (m * flo - IF_HZ)));
+    end
+  endtask
+
+  // Each path node as a conductance and a capacitance, fitted to its
+  // admittance at fLO +- IF and 3 fLO +- IF: the conductance as the mean
+  // real part, the capacitance by least squares through the origin.
+  task node_admittance(input string path);
+    real omega, weight, moment;
+    for (int p = 0; p < 3; p++) begin
+      node_g[p] = 0.0;
+      weight = 0.0;
+      moment = 0.0;
+      for (int q = -3; q <= 3; q += 2) begin
+        omega = 2.0 * PI * (q * flo + IF_HZ);
+        node_g[p] += re(y_out[p][q]) / 4.0;
+        weight += omega * omega;
+        moment += omega * im(y_out[p][q]);
+      end
+      node_c[p] = moment / weight;
+      if (node_c[p] < 0.0)
+        $fatal(1, "%s: the output admittance of path %s is inductive", path, path_name(p));
+    end
+  endtask
+
+  // The benches read their own files with the same checks.
+  function string strip_comment(string line);
+    return params.strip_comment(line);
+  endfunction
+
+  function bit is_number(string text);
+    return params.is_number(text);
+  endfunction
+
+  druhm_model_params params ();
+
   // calibration tone at the ADC
   complex_t tone;
   logic     tone_valid = 0;
 
-  // Icarus 13 reads $isunknown of a concatenation as true, so each code is tested alone.
-  always @(c0, c90, revision)
-    if (!loaded || $isunknown(c0) || $isunknown(c90))
+  // Icarus 13 reads $isunknown of a concatenation as true, so each input is tested alone.
+  always @(c0, c90, tone_hr5, revision)
+    if (!loaded || $isunknown(c0) || $isunknown(c90) || $isunknown(tone_hr5))
       tone_valid = 0;
     else begin
-      tone = cscale(v_if(TONE_HARMONIC, c0, c90), tone_v);
+      tone = cscale(v_if(tone_harmonic(tone_hr5), c0, c90), tone_v);
       tone_valid = 1;
     end
 

@@ -1,6 +1,8 @@
 // This block sets the trim codes c0 and c90 by coordinate descent on the
 // power of the ADC samples, which the calibration tone at 3 fLO + 5 MHz turns
-// into a measure of the residual third harmonic.
+// into a measure of the residual third harmonic. With cal_hr5 high at the
+// start of a search, tone_hr5 asks for the tone at 5 fLO + 5 MHz instead and
+// the same search nulls the fifth harmonic.
 // Each measurement waits 64 samples after a code change and then sums 256
 // squared samples. The codes are searched in turn with steps 8, 4, 2 and 1,
 // moving while the power falls, and the search stops after the pass at step 1
@@ -9,10 +11,12 @@ module druhm_cal_search (
   input  logic               clk_adc,
   input  logic               rst_n,
   input  logic               cal_en,
+  input  logic               cal_hr5,
   input  logic signed [13:0] adc,
   output logic        [5:0]  c0,
   output logic        [5:0]  c90,
-  output logic               done
+  output logic               done,
+  output logic               tone_hr5
 );
 
   localparam logic [5:0] CODE_START   = 6'd32;
@@ -46,6 +50,20 @@ module druhm_cal_search (
     end else begin
       enable_meta <= cal_en;
       enable      <= enable_meta;
+    end
+
+  // cal_hr5 synchroniser
+  // The mode reaches tone_hr5 only when a search starts, and is held until
+  // the next start, so that a change mid-search cannot move the tone under it.
+  logic mode_meta, mode;
+
+  always_ff @(posedge clk_adc or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      mode_meta <= 1'b0;
+      mode      <= 1'b0;
+    end else begin
+      mode_meta <= cal_hr5;
+      mode      <= mode_meta;
     end
 
   // search state
@@ -118,6 +136,7 @@ module druhm_cal_search (
       c0           <= CODE_START;
       c90          <= CODE_START;
       done         <= 1'b0;
+      tone_hr5     <= 1'b0;
       best0        <= CODE_START;
       best90       <= CODE_START;
       best_power   <= '0;
@@ -135,6 +154,7 @@ module druhm_cal_search (
           if (enable) begin
             c0           <= CODE_START;
             c90          <= CODE_START;
+            tone_hr5     <= mode;
             best0        <= CODE_START;
             best90       <= CODE_START;
             first        <= 1'b1;

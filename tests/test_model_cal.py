@@ -1,6 +1,8 @@
 """Tests of the model's parameter reading, mismatch draw and figures."""
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +17,8 @@ import model_params  # noqa: E402
 from hr import MeasureError  # noqa: E402
 
 FLO = 120e6
+ROOT = Path(__file__).resolve().parent.parent
+TT_120 = ROOT / "tests" / "cases" / "model_params" / "druhm_tt_120.txt"
 
 
 def nominal_die():
@@ -93,6 +97,77 @@ def test_missing_or_garbled_seed_fails():
         model_cal.percentile_figures(lines[:-1], 200)
     with pytest.raises(MeasureError, match="garbled"):
         model_cal.percentile_figures(lines[:-1] + ["seed 199 32 32 sixty 1 1 1"], 200)
+
+
+def hr5_mode_lines(hr3, hr5):
+    return [f"seed_hr5 {index} 36 28 {low} {high} {high - 25} 19" for index, (low, high) in enumerate(zip(hr3, hr5))]
+
+
+def test_hr5_mode_takes_each_harmonic_21st_lowest():
+    hr3 = [50.0 + index * 0.05 for index in range(200)]
+    hr5 = [70.0 + index * 0.1 for index in range(200)]
+    for order in (1, -1):
+        # HR3 falls where HR5 rises in the second order, so each column is ranked alone
+        figures = dict(model_cal.hr5_mode_figures(hr5_mode_lines(hr3, hr5[::order]), 200))
+        assert figures["hr5_mode_p10_db"] == pytest.approx(72.0)
+        assert figures["hr3_hr5_mode_p10_db"] == pytest.approx(51.0)
+        assert figures["hr5_mode_median_db"] == pytest.approx(79.95)
+        assert figures["hr5_mode_worst_db"] == pytest.approx(70.0)
+        assert figures["hr3_hr5_mode_median_db"] == pytest.approx(54.975)
+        assert figures["hr5_mode_before_p10_db"] == pytest.approx(47.0)
+        assert figures["hr5_mode_measurements_max"] == 19
+
+
+def test_each_mode_reads_its_own_lines():
+    hr3_mode = seed_lines([60.0 + index * 0.1 for index in range(200)])
+    hr5_mode = hr5_mode_lines([50.0] * 200, [75.0 + index * 0.1 for index in range(200)])
+    with pytest.raises(MeasureError, match="0 of 200"):
+        model_cal.hr5_mode_figures(hr3_mode, 200)
+    with pytest.raises(MeasureError, match="0 of 200"):
+        model_cal.percentile_figures(hr5_mode, 200)
+    for lines in (hr3_mode + hr5_mode, hr5_mode + hr3_mode):
+        assert dict(model_cal.percentile_figures(lines, 200))["hr3_p10_db"] == pytest.approx(62.0)
+        assert dict(model_cal.hr5_mode_figures(lines, 200))["hr5_mode_p10_db"] == pytest.approx(77.0)
+
+
+def test_missing_or_garbled_hr5_mode_line_fails():
+    lines = hr5_mode_lines([50.0] * 200, [75.0] * 200)
+    with pytest.raises(MeasureError, match="199 of 200"):
+        model_cal.hr5_mode_figures(lines[:-1], 200)
+    with pytest.raises(MeasureError, match="garbled seed_hr5"):
+        model_cal.hr5_mode_figures(lines[:-1] + ["seed_hr5 199 36 28 50 seventy-five 50 19"], 200)
+    with pytest.raises(MeasureError, match="garbled seed_hr5"):
+        model_cal.hr5_mode_figures(lines[:-1] + ["seed_hr5 199 36 28 50 75 50"], 200)
+    with pytest.raises(MeasureError, match="reported twice"):
+        model_cal.hr5_mode_figures(lines + [lines[5]], 200)
+    with pytest.raises(MeasureError, match="not finite"):
+        model_cal.hr5_mode_figures(lines[:-1] + ["seed_hr5 199 36 28 50 nan 50 19"], 200)
+
+
+def search_bench(tmp_path, *options):
+    listing = tmp_path / "dies.txt"
+    listing.write_text(f"{TT_120}\n")
+    return subprocess.run(["bash", str(ROOT / "tools" / "model_cal_tb.sh"), f"+list={listing}", "+seed=3", *options],
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run")))
+
+
+def test_hr5_mode_search_nulls_hr5(tmp_path):
+    # the tt, 120 MHz nominal die: the HR3 search leaves HR5 near 56 dBc, the HR5 search near 75 dBc
+    hr3_mode = search_bench(tmp_path, "+hr5=0")
+    hr5_mode = search_bench(tmp_path, "+hr5=1")
+    assert hr3_mode.returncode == 0 and hr5_mode.returncode == 0, hr3_mode.stderr + hr5_mode.stderr
+    hr3_fields = hr3_mode.stdout.split()
+    hr5_fields = hr5_mode.stdout.split()
+    assert hr3_fields[:2] == ["seed", "0"] and hr5_fields[:2] == ["seed_hr5", "0"]
+    assert float(hr3_fields[4]) > 65 and float(hr3_fields[5]) < 60
+    assert float(hr5_fields[5]) > 70 and float(hr5_fields[4]) < 60
+    # the nominal column is the searched harmonic at code 32, 32
+    assert float(hr3_fields[6]) < 50 < float(hr5_fields[6])
+
+
+def test_search_bench_refuses_another_mode(tmp_path):
+    result = search_bench(tmp_path, "+hr5=2")
+    assert result.returncode != 0 and not result.stdout.strip()
 
 
 def test_agreement_takes_the_largest_error():

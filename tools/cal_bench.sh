@@ -20,6 +20,7 @@ else
 fi
 
 if ! iverilog -g2012 -o cal_bench.vvp "$root"/model/druhm_model_complex.sv "$root"/model/druhm_model_adc.sv \
+    "$root"/model/druhm_model_params.sv \
     "$root"/model/druhm_model.sv "$root"/model/druhm_model_monitor.sv "$root"/rtl/druhm_cal_search.sv \
     "$root"/benches/cal_bench.sv > cal_bench.build.log 2>&1; then
   cat cal_bench.build.log >&2

@@ -47,6 +47,7 @@ LABELS = {
     "core_gain_match": "Drawn core, gain per unit of paths B and C against A at 3 fLO",
     "core_phase_match": "Drawn core, phase of paths B and C against A at 3 fLO",
     "hr5_cal": "HR5 after HR3-optimised calibration, 200 mismatch seeds, 90% of seeds",
+    "hr5_mode_cal": "HR5 after calibration in the HR5 mode, 200 mismatch seeds, 90% of seeds",
     "path_gain_match": "Path gain per unit against path A, at fLO and 3 fLO",
     "path_phase_match": "Path phase against path A, at fLO and 3 fLO",
     "unit_rout": "Unit output resistance at 2 fLO + IF",
@@ -379,24 +380,39 @@ def corners_table(corners):
     return table(["Corner", "Process", "Supply", "Temperature", "Passives"], lines)
 
 
-def calibration_results(spec):
-    """Tables of the model's search, the model's agreement and the calibrated seeds, where the run has them."""
-    text, gaps = [], []
-
+def model_cal_lines(spec, names, gaps):
+    """One line of model_cal's figures a corner and fLO."""
     lines = []
-    names = ["hr3_before_p10_db", "hr3_before_median_db", "hr3_p10_db", "hr3_median_db", "hr3_worst_db",
-             "hr5_p10_db", "measurements_max"]
     for corner, flo, _, folder in run_folders(spec, "model_cal"):
         figures = printed(folder)
         if lacking(figures, names, folder, gaps):
             continue
         lines.append([corner, f"{flo / 1e6:g} MHz"] + [number(figures[name]) for name in names])
+    return lines
+
+
+def calibration_results(spec):
+    """Tables of the model's search, the model's agreement and the calibrated seeds, where the run has them."""
+    text, gaps = [], []
+
+    lines = model_cal_lines(spec, ["hr3_before_p10_db", "hr3_before_median_db", "hr3_p10_db", "hr3_median_db",
+                                   "hr3_worst_db", "hr5_p10_db", "measurements_max"], gaps)
     if lines:
         text += ["### Calibration on the model", "",
                  "HR3 in dBc over 200 mismatch seeds at code 32 and after the search, from model_cal in the same "
                  "run. The 10% point is the 21st-lowest seed.", "",
                  table(["Corner", "fLO", "Before, 10%", "Before, median", "After, 10%", "After, median",
                         "After, worst", "HR5 after, 10%", "Most measurements"], lines)]
+
+    lines = model_cal_lines(spec, ["hr5_mode_before_p10_db", "hr5_mode_p10_db", "hr5_mode_median_db",
+                                   "hr5_mode_worst_db", "hr3_hr5_mode_p10_db", "hr3_hr5_mode_median_db",
+                                   "hr5_mode_measurements_max"], gaps)
+    if lines:
+        text += ["", "### Calibration in the HR5 mode", "",
+                 "HR5 and HR3 in dBc over the same 200 seeds when the search runs on the tone at 5 fLO + 5 MHz,"
+                 " from model_cal in the same run. HR5 before is at code 32.", "",
+                 table(["Corner", "fLO", "HR5 before, 10%", "HR5 after, 10%", "HR5 after, median",
+                        "HR5 after, worst", "HR3 after, 10%", "HR3 after, median", "Most measurements"], lines)]
 
     lines = []
     for corner, flo, _, folder in run_folders(spec, "model_agree"):

@@ -5,6 +5,7 @@ import sys
 
 import channel_post
 import model_params
+from floor import TRIM_STEP
 from hr import MeasureError, decibels, split_pair
 
 # Codes far enough from the null that the transistor HR3 lies between 30 and
@@ -44,6 +45,19 @@ def floor_steps(flo):
     return FLOOR_STEPS[min(FLOOR_STEPS, key=lambda known: abs(known - flo))]
 
 
+def vector_residuals(model_ratios, transistor_ratios):
+    """|H3/H1| of transistors minus model at each code, in trim steps, after
+    the one rotation that brings the model's vectors nearest the transistors'
+    (the LO's start phase against the tones is arbitrary in both)."""
+    if len(model_ratios) != len(transistor_ratios) or len(model_ratios) < 2:
+        raise MeasureError("the vector residual needs the same two or more codes from both")
+    turn = sum(t * m.conjugate() for t, m in zip(transistor_ratios, model_ratios))
+    if turn == 0:
+        raise MeasureError("the model's and the transistors' vectors are orthogonal")
+    turn /= abs(turn)
+    return [abs(t - turn * m) / TRIM_STEP for t, m in zip(transistor_ratios, model_ratios)]
+
+
 def agreement(model_db, transistor_db):
     """Largest model error, and the lowest and highest transistor HR3, over the codes."""
     if len(model_db) != len(transistor_db) or not model_db:
@@ -78,6 +92,12 @@ def main():
         print(f"hr3_window_{tag}_db = {transistors[code]['hr3_window_db']:.4f}")
         print(f"# {tag}: transistor H3/H1 {ratio.real:+.6f}{ratio.imag:+.6f}j, model {model_ratio.real:+.6f}"
               f"{model_ratio.imag:+.6f}j, step-control floor {floor_steps(flo):.2f} trim steps")
+    # The far codes measure the step scale more than the null, so this judges nothing.
+    residuals = vector_residuals([model[code][1] / model[code][0] for code in CODES],
+                                 [transistors[code]["ratio"] for code in CODES])
+    for code, residual in zip(CODES, residuals):
+        print(f"# {code[0]}_{code[1]}: vector residual after the common rotation {residual:.2f} trim steps,"
+              f" step-control floor {floor_steps(flo):.2f}")
     figures = agreement([model_params.rejection_db(model[code]) for code in CODES],
                         [transistors[code]["hr3_db"] for code in CODES])
     for name, figure in figures:

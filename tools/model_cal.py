@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""HR3 after calibration over 200 mismatch seeds: block parameters, their sigmas, the search on the model."""
+"""HR3 and HR5 after calibration over 200 mismatch seeds: block parameters, their sigmas, the search on the model."""
 
 import argparse
 import math
@@ -96,49 +96,76 @@ def draw(nominal, table, index):
     return die
 
 
-def percentile_figures(lines, count):
-    """Figures from the search bench's lines 'seed INDEX C0 C90 HR3 HR5 HR3_NOMINAL MEASUREMENTS'."""
+def seed_table(lines, count, keyword="seed"):
+    """The search bench's lines 'KEYWORD INDEX C0 C90 HR3 HR5 NOMINAL MEASUREMENTS' as a table in seed order.
+    Lines under another keyword are not read, so a run in the other mode reports no seed."""
     rows = {}
     for line in lines:
         fields = line.split()
-        if not fields or fields[0] != "seed":
+        if not fields or fields[0] != keyword:
             continue
         if len(fields) != 8:
-            raise MeasureError(f"garbled seed line: {line.strip()}")
+            raise MeasureError(f"garbled {keyword} line: {line.strip()}")
         try:
             index = int(fields[1])
             numbers = [float(field) for field in fields[2:]]
         except ValueError:
-            raise MeasureError(f"garbled seed line: {line.strip()}") from None
+            raise MeasureError(f"garbled {keyword} line: {line.strip()}") from None
         if not all(math.isfinite(number) for number in numbers):
-            raise MeasureError(f"seed {index}: a figure is not finite")
+            raise MeasureError(f"{keyword} {index}: a figure is not finite")
         if index in rows:
-            raise MeasureError(f"seed {index} reported twice")
+            raise MeasureError(f"{keyword} {index} reported twice")
         rows[index] = numbers
     if sorted(rows) != list(range(count)):
-        raise MeasureError(f"{len(rows)} of {count} seeds reported")
-    table = np.array([rows[index] for index in range(count)])
+        raise MeasureError(f"{len(rows)} of {count} seeds reported ({keyword} lines)")
+    return np.array([rows[index] for index in range(count)])
+
+
+def rank(count):
+    return RANK - 1 if count >= RANK else 0
+
+
+def percentile_figures(lines, count):
+    """Figures of the HR3 mode, from the lines 'seed INDEX C0 C90 HR3 HR5 HR3_NOMINAL MEASUREMENTS'."""
+    table = seed_table(lines, count)
     hr3, hr5, before, measurements = table[:, 2], table[:, 3], table[:, 4], table[:, 5]
-    rank = RANK - 1 if count >= RANK else 0
+    low = rank(count)
     return [
-        ("hr3_p10_db", float(np.sort(hr3)[rank])),
-        ("hr5_p10_db", float(np.sort(hr5)[rank])),
+        ("hr3_p10_db", float(np.sort(hr3)[low])),
+        ("hr5_p10_db", float(np.sort(hr5)[low])),
         ("hr3_median_db", float(np.median(hr3))),
         ("hr3_worst_db", float(hr3.min())),
         ("hr5_median_db", float(np.median(hr5))),
         ("hr5_worst_db", float(hr5.min())),
-        ("hr3_before_p10_db", float(np.sort(before)[rank])),
+        ("hr3_before_p10_db", float(np.sort(before)[low])),
         ("hr3_before_median_db", float(np.median(before))),
         ("measurements_max", float(measurements.max())),
     ]
 
 
-def search(files, folder, seed):
-    """The calibration logic's search on the model, one die a file."""
+def hr5_mode_figures(lines, count):
+    """Figures of the HR5 mode, from the lines 'seed_hr5 INDEX C0 C90 HR3 HR5 HR5_NOMINAL MEASUREMENTS'."""
+    table = seed_table(lines, count, "seed_hr5")
+    hr3, hr5, before, measurements = table[:, 2], table[:, 3], table[:, 4], table[:, 5]
+    low = rank(count)
+    return [
+        ("hr5_mode_p10_db", float(np.sort(hr5)[low])),
+        ("hr3_hr5_mode_p10_db", float(np.sort(hr3)[low])),
+        ("hr5_mode_median_db", float(np.median(hr5))),
+        ("hr5_mode_worst_db", float(hr5.min())),
+        ("hr3_hr5_mode_median_db", float(np.median(hr3))),
+        ("hr5_mode_before_p10_db", float(np.sort(before)[low])),
+        ("hr5_mode_measurements_max", float(measurements.max())),
+    ]
+
+
+def search(files, folder, seed, hr5=False):
+    """The calibration logic's search on the model, one die a file, in the HR3 or the HR5 mode."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     listing = Path(folder) / "dies.txt"
     listing.write_text("\n".join(str(path) for path in files) + "\n")
     script = model_params.ROOT / "tools" / "model_cal_tb.sh"
-    result = subprocess.run(["bash", str(script), f"+list={listing}", f"+seed={seed}"],
+    result = subprocess.run(["bash", str(script), f"+list={listing}", f"+seed={seed}", f"+hr5={int(hr5)}"],
                             cwd=model_params.ROOT, capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     (Path(folder) / "search.log").write_text(result.stdout + result.stderr)
@@ -148,7 +175,7 @@ def search(files, folder, seed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="HR3 after calibration over mismatch seeds, on the model.")
+    parser = argparse.ArgumentParser(description="HR3 and HR5 after calibration over mismatch seeds, on the model.")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     options = parser.parse_args(argv)
     try:
@@ -173,6 +200,8 @@ def main(argv=None):
                                f" written by tools/model_cal.py")
             files.append(path)
         values = percentile_figures(search(files, folder, NOISE_SEED), options.seeds)
+        # the same dies again, searched on the 5 fLO tone
+        values += hr5_mode_figures(search(files, folder / "hr5_mode", NOISE_SEED, hr5=True), options.seeds)
     except MeasureError as error:
         print(f"model_cal: {error}", file=sys.stderr)
         return 1

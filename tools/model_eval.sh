@@ -27,6 +27,7 @@ done
 mkdir -p "$work"
 cd "$work"
 if ! iverilog -g2012 -o model_eval.vvp "$root"/model/druhm_model_complex.sv "$root"/model/druhm_model_adc.sv \
+    "$root"/model/druhm_model_params.sv \
     "$root"/model/druhm_model.sv "$root"/benches/model_eval.sv > model_eval.build.log 2>&1; then
   cat model_eval.build.log >&2
   echo "model_eval: compilation failed" >&2

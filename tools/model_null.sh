@@ -9,6 +9,7 @@ params=$(realpath -m -- "${1:-$root/tests/cases/model_ideal.txt}")
 mkdir -p "$work"
 cd "$work"
 if ! iverilog -g2012 -o model_null.vvp "$root"/model/druhm_model_complex.sv "$root"/model/druhm_model_adc.sv \
+    "$root"/model/druhm_model_params.sv \
     "$root"/model/druhm_model.sv "$root"/model/druhm_model_monitor.sv "$root"/rtl/druhm_cal_search.sv \
     "$root"/benches/model_null.sv > model_null.build.log 2>&1; then
   cat model_null.build.log >&2

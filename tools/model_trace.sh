@@ -30,6 +30,7 @@ fi
 mkdir -p "$work"
 cd "$work"
 if ! iverilog -g2012 -o model_trace.vvp "$root"/model/druhm_model_complex.sv "$root"/model/druhm_model_adc.sv \
+    "$root"/model/druhm_model_params.sv \
     "$root"/model/druhm_model.sv "$root"/model/druhm_model_monitor.sv "$root"/rtl/druhm_cal_search.sv \
     "$root"/benches/model_trace.sv > model_trace.build.log 2>&1; then
   cat model_trace.build.log >&2

@@ -109,6 +109,7 @@ The crossed corners (slow and hot, fast and cold at low supply, sf and fs at bot
 | `make cpu` | prints the CPU time of each part of the last `make test` and the run time of every bench and fault of its sign-off |
 | `make floor` | runs the channel's HR3 pair at tt, 120 MHz, reruns it at reltol 1e-4 with trtol 1, and prints the floor in dB under the fundamental and in trim steps |
 | `make crossed` | runs each block's shortest bench at the crossed corners and the channel at the worst one, into `doc/crossed-corners.md` |
+| `make seeds` | runs seed_cal's measurement at tt on mismatch seeds 1 to 10 at both fLO (about five CPU-hours, outside CI) and writes the table of dies, `doc/seed-table.md` |
 | `make model-params` | writes each corner's nominal model parameters into `tests/cases/model_params/`, the nominal cases of cal_bench |
 | `make datasheet` | writes `doc/datasheet.md` from the last `make test` (`RUN_NAME="..."` names that run) |
 | `make plots` | writes the datasheet's plots into `doc/` from the same run; it needs matplotlib, which CI does not install |

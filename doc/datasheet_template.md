@@ -27,9 +27,11 @@ The calibration logic (`druhm_cal_search`):
 | clk_adc | in | logic | ADC sample clock, 41.29 MHz |
 | rst_n | in | logic | Reset, asserted low asynchronously and released synchronously to clk_adc |
 | cal_en | in | logic | Calibration enable, level-sensitive |
+| cal_hr5 | in | logic | Calibration mode, 0 for HR3 and 1 for HR5, taken when a search starts |
 | adc[13:0] | in | two's complement | Samples of the IF from the bench ADC |
 | c0[5:0], c90[5:0] | out | logic | Trim codes to the channel, 32 after reset |
 | done | out | logic | High when a search has finished, until cal_en falls |
+| tone_hr5 | out | logic | Mode of the last search started, 0 after reset. It selects the calibration tone: 3 fLO + 5 MHz when low, 5 fLO + 5 MHz when high |
 
 ## Operating conditions
 
@@ -54,9 +56,11 @@ The search needs the bench tone at 3 fLO + 5 MHz, 100 mV peak EMF, on rfp and rf
 | One measurement | 64 + 256 = 320 samples, 7.75 us |
 | Decision between measurements | 3 clk_adc cycles |
 | Longest search | 128 measurements, about 1.0 ms |
-| Synchronisers | 2 clk_adc cycles on rst_n release and on cal_en |
+| Synchronisers | 2 clk_adc cycles on rst_n release, on cal_en and on cal_hr5 |
 
 The codes hold while cal_en stays high and after it falls. A fall of cal_en clears done. A fall before done aborts the search, leaves the best codes measured so far on c0 and c90, and keeps done low. Every new rise of cal_en starts a fresh search from code 32, so a second calibration needs no reset.
+
+The same search can null the fifth harmonic instead. With cal_hr5 high when a search starts, tone_hr5 rises and the search runs on a tone at 5 fLO + 5 MHz, where the two trimmed paths' vectors still lie at right angles. The tone source follows tone_hr5, which holds the mode taken at the start until the next start, so a change of cal_hr5 during a search acts only at the next one. cal_hr5 must be set at least two clk_adc cycles before cal_en rises, and the source must settle on the new tone within the 64-sample wait before the first window. An HR5 calibration costs HR3: the model's figures for both modes are in the table below.
 
 ## Electrical characteristics
 

@@ -172,11 +172,39 @@ Near the null the model holds. Whole-channel pairs at trtol=1 on the work tree (
 
 The sign-off run's figures are in the README and the datasheet.
 
+model_agree prints, beside each far code's vectors, the residual after one rotation common to its three codes, in trim steps, with its step control's floor. It judges nothing, because at codes 20 steps from the null it measures the step scale more than the null (R24).
+
+### The model's parameter file
+
+`model/druhm_model_params.sv` reads the parameter file, and the model places it as `params`. The reader knows the format and nothing of the channel: one name and one plain decimal number a line, with `#` comments. It refuses a file that cannot be opened, a line with other than two fields, an unknown name, a name given twice, a value that is not a plain number (atoreal alone would read "1.5x" as 1.5), a declared name that is missing and an edge outside one LO period. The model declares its names and maps the values onto its quantities in `load_params`, after the equations, so `druhm_model.sv` opens on the switching coefficients, the commutation instants, the returned charge, V_IF and the path gains. The split changed no number: V_IF at K = 1, 3 and 5 for all 4096 code pairs of the six nominal decks and the ideal one printed the same bits before and after, and so did the search, model_null and model_trace.
+
+### HR5 mode on the model
+
+model_cal runs the logic's search twice on the same 200 dies. The second run holds cal_hr5 high from reset, so the search takes the HR5 mode, the model's tone moves to 5 fLO + IF, and the search nulls HR5. Row hr5_mode_cal holds the 21st-lowest die's HR5 to 55 dBc, and HR3 in that mode is printed beside it and gates nothing. The HR5 search costs HR3: a code pair that nulls H5 leaves H3 near its value at code 32. What sets the HR5 figure is the search's resolution near the null, not the trim step. At tt, 120 MHz (signoff sim of model_cal on the work tree before the node-admittance term) the best of all 4096 code pairs gives 74.3 dBc at the 21st-lowest die and 72.5 dBc on the worst, about the trim step's limit, while the search ends one to three codes away on the 21 lowest dies, at 63.6 to 68.5 dBc. Near the null the 5 fLO residual at the ADC is about one LSB, and the descent makes one pass a step. Without the IF noise the figure rises only from 68.5 to 69.8 dBc.
+
+### The null on mismatch dies
+
+seed_cal judges the transistors where the model's search lands on two dies, and `make seeds` runs the same measurement at tt on mismatch seeds 1 to 10 at both fLO, outside CI, into a table (`doc/seed-table.md`, written by `tools/seed_table.py`). Before the changes below (revision 229cf4c, signoff sim in a clean clone of that revision) the eight dies that no row uses read 55.2 to 69.3 dBc at 40 MHz, six of them under 62 dBc, and ... at 120 MHz, where the model predicted 63.5 to 82.0 dBc. The residual there is 1 to 3 trim steps. We looked at three causes, each by a direct comparison.
+
+LO edges. The parameter deck read the LO edges from a transient run whose step was limited to 40 ps, by linear interpolation between time points. On the die of seed 1 (tt, 120 MHz) those edges differ from a run at a 2 ps step and reltol 1e-4 by -1.1 to +3.4 ps, the falls more than the rises, where a 10 ps step stays within 0.16 ps (20 ps: 1.2 ps, 15 ps: 0.5 ps). One picosecond is about 0.8 trim step of H3 at 120 MHz. The deck now uses 10 ps, which costs about 12 s more a deck. On seed 1 the model's vector at its codes (30, 24) moved by 0.23 step and its codes stayed. The instants at which the quads commutate, taken as the zero crossings of each pair of complementary lines, lie 0.07 to 0.31 ps from the midpoints of the lines' half-supply crossings that the model uses, the same for every quad within 0.24 ps, so the model's reading of the edges is not the cause.
+
+Mismatch draws and the die's own steps. The threshold shift (delvto) of six mixer devices of seed 1, switches of each quad, a padding device and the dummy quad, prints the same to ten digits in the parameter deck and in the channel deck, as the other blocks did before. On the same die the path gains from AC at the whole code (30, 24) differ from code 32 plus the sum of the bit steps by 0.07 (path C) and 0.09 (path A) of a one-bit step at 3 fLO, so the steps add. Whole-channel pairs at reltol 1e-4 on seed 1 at (32, 32), (30, 32), (38, 24) and (30, 24) fit the model's field with one complex factor per trimmed path and an offset within 0.11 step: path A's steps come out 0.7% smaller than the model's and path C's 3.1% smaller, 1.1 degrees apart, and the offset at code 32 is 0.94 step. On the nominal die the model's vector at code 32 lies 1.0 to 1.2 steps from a reltol 1e-4, trtol 1 pair after the same rotation. The error is therefore not in the die's own parameters but in the vector that the model gives at a fixed code, and it is there without mismatch.
+
+Node admittance. The model took each path node as a conductance and one capacitance fitted to the admittance at fLO +- IF and 3 fLO +- IF. At 40 MHz that admittance is not such a node: its capacitive part is 0.46 and 0.55 pF at 35 and 45 MHz and 0.71 pF at 115 and 125 MHz (tt, seed 3), so the fit misstates the node at fLO by a third. The model now commutates the difference between the measured admittance and the fit at those four frequencies as phasors, on top of the sampled charge of the fitted capacitance, so the node is exact where it is measured. At model_agree's far codes (the transistor vectors of the clean-clone run of revision d8aabe5) the residual after one rotation falls from 3.6, 4.4 and 1.3 steps to 2.8, 3.2 and 0.3 at tt, 40 MHz, with the same at ss and ff, and by about 0.1 step at 120 MHz. On the ten dies at 40 MHz of the table before, the least vector error that the magnitudes allow at the transistors' codes falls from 1.02 to 0.85 steps on average.
+
 ## Calibration logic
 
 `rtl/druhm_cal_search.sv` sets the two codes by coordinate descent on the power of the ADC samples. One measurement waits 64 samples after a code change and sums 256 squared samples in a 36-bit accumulator, 323 clocks or 7.8 us with the input register. The search starts from 32, 32, measures there, then works on c0 and then c90 at steps 8, 4, 2 and 1, one pass a step. For each code it tries one step up and keeps moving while the power is strictly lower, and if the first try is not lower it tries one step down the same way. Codes saturate at 0 and 63, and a try that saturation would leave at the same code is skipped. The search ends after the pass at step 1 or after 128 measurements (about 1 ms). A fall of cal_en before done aborts it with the best codes measured so far and done low, and done clears when cal_en falls.
 
-The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places 1724 cells on a die of 177.5 by 177.5 um at 50% utilisation. The flow script times the final layout at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The inputs cal_en and rst_n have no hold check, because both pass two synchronising flip-flops.
+The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places 1726 cells, 144 of them flip-flops, on a die of 177.7 by 177.7 um at 50% utilisation. The flow script times the final layout at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate. The inputs cal_en, cal_hr5 and rst_n have no hold check, because each passes two synchronising flip-flops.
+
+### HR5 mode
+
+The same search can null the fifth harmonic instead of the third. At 5 fLO the two trimmed paths' vectors still lie at right angles (path C's at -450 degrees), so nothing in the search changes but the tone. The tone comes from outside the logic, so the logic must say which one it is searching on. The input cal_hr5 passes two synchronising flip-flops like cal_en, and the search copies it into the output tone_hr5 when it leaves idle with the synchronised enable high. tone_hr5 selects the calibration tone (3 fLO + 5 MHz when low, 5 fLO + 5 MHz when high) and holds until the next start, whatever cal_hr5 does meanwhile. Reset clears it. A mode that acted at once would change the harmonic under a running search, and the search would keep the other harmonic's lower residual as an improvement (R23). Because cal_en and cal_hr5 have synchronisers of their own, cal_hr5 must be set at least two clk_adc cycles before cal_en rises, and tone_hr5 reads back the mode that was taken. The source must settle on the new tone within the 64-sample wait before the first window (1.55 us).
+
+cal_bench runs the HR5 search on each corner's nominal die and at the lowest gain (14 dB with the 2 mV IF offset, three noise seeds), and each must end within one code of the exhaustive optimum of |V_IF[5]|. On the six nominal dies it ends on the optimum, at 75.1 to 83.4 dBc of HR5. At 14 dB the three seeds end one code off, at (38, 28) or (38, 27) against (37, 28), and read 65.2 to 67.4 dBc against 83.4 dBc at the optimum, because one HR5 trim step is only about 1.6 LSB at the ADC at that gain. On the ff, 120 MHz nominal die the HR3 and HR5 optima lie at (33, 25) and (37, 28), and two searches without a reset between them land on each in both orders. In the mode-change cases cal_hr5 changes in either direction in the middle of the sixth window of a noiseless die. The search still ends on the codes of its start mode, tone_hr5 keeps that mode through done and after cal_en falls, and the next start takes the new mode. A watch compares tone_hr5 on every cycle with the mode of the last start. On copies of the logic outside the project, a tone_hr5 that follows the synchronised cal_hr5 directly failed five cases (its mid-search searches ended at (32, 24) and (40, 24)), a tone_hr5 never latched failed 16, and one without a reset failed 14, with 12 unknown bits in cal_reset. cal_reset drives cal_hr5 unknown before the reset and high with cal_en during it, so the search after the release runs in the HR5 mode, and counts tone_hr5 among the outputs that must be known.
+
+On the final logic (the flow script on the work tree, one thread) routing leaves no DRC or antenna violation, the worst setup slack is 5.462 ns (slow) and the worst hold slack 0.105 ns (fast, the removal check of an accumulator bit from the reset synchroniser). The new path from the synchronised mode to tone_hr5 holds with 0.150 ns at fast.
 
 ## Design failures
 
@@ -229,3 +257,6 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 | model_agree's three ngspice runs at once took the load to 20 on eight cores, and a 120 MHz pair took 16 to 19 minutes against 7.3 in the channel bench | The sign-off counts a command bench as one job on one core | Its runs go one after another |
 | seed_cal's pair at reltol 3e-4 read 1.6 dB high, and its windows moved 0.52 dB (seed 1, tt, 40 MHz) | At 66 dBc the H3 response is 69 uV at the IF on a 0.14 V fundamental, and that tolerance moved it by 12 uV | seed_cal stays at reltol 1e-4 |
 | `make sim` stopped on a fresh clone with "there is no file build/layout/druhm_gm_core_merged.spice" | The target had no layout prerequisite | `make sim` builds the layout first |
+| The parameter deck's LO edges read -1.1 to +3.4 ps off a reference run (seed 1, tt, 120 MHz), about a trim step of H3 a picosecond at that fLO | Each edge was interpolated between the time points of a run whose step was limited to 40 ps | A 10 ps step limit, within 0.16 ps of a 2 ps run at reltol 1e-4 |
+| At 40 MHz the model's search left mismatch dies at 55 to 69 dBc on transistors where it predicted 63 to 82 dBc | Among other causes, the path node's capacitance is 0.46 to 0.55 pF at fLO +- IF and 0.71 pF at 3 fLO +- IF, and one G + C fit misstates it at fLO | The measured admittance's departure from the fit is commuted as phasors at fLO and 3 fLO (see The null on mismatch dies) |
+| The HR5 mode's search lines lost their keyword, and a case name printed with a blank | Icarus pads the shorter of two string literals in a conditional expression | if and else in place of the conditional |
