@@ -2,10 +2,9 @@
 // Each path's current for a tone at K fLO + IF is commuted by its quad's
 // switching function into the IF and into the even harmonics of the shared
 // virtual ground. Each quad samples that voltage onto its path node's
-// capacitance at every commutation and returns the charge to the IF, the
-// node's conductance returns the IF voltage, and the rest of the node's
-// measured admittance at fLO and 3 fLO returns as phasors. The TIA's
-// transimpedance turns the sum into V_IF[K].
+// capacitance at every commutation and returns the charge to the IF, and the
+// node's conductance returns the IF voltage. The TIA's transimpedance turns
+// the sum into V_IF[K].
 module druhm_model
   import druhm_model_complex::*;
 (
@@ -99,10 +98,6 @@ module druhm_model
   // period sample v_x[m] at their instants. The node's conductance and the
   // capacitance between commutations see v_x itself, which reaches the IF
   // from m = 0 only.
-  // Where the node's admittance is measured, at n fLO + IF for n = +-1 and
-  // +-3, it departs from G + jwC. The node voltage there is the quad's
-  // switching function times v_x, and the departure's current is commuted
-  // back to the IF by the same function.
   function complex_t returned(int m);
     complex_t sum;
     real period, omega;
@@ -114,15 +109,8 @@ module druhm_model
                              2.0 * node_c[p] / period));
       if (m == 0)
         sum = cadd(sum, cx(node_g[p], 2.0 * PI * IF_HZ * node_c[p]));
-      for (int n = -3; n <= 3; n += 2)
-        sum = cadd(sum, cmul(cmul(lo_coef[p][-n], node_excess(p, n)), lo_coef[p][n - m]));
     end
     return sum;
-  endfunction
-
-  // measured admittance of path P's node at n fLO + IF less its G + jwC
-  function complex_t node_excess(int p, int n);
-    return csub(y_out[p][n], cx(node_g[p], 2.0 * PI * (n * flo + IF_HZ) * node_c[p]));
   endfunction
 
   // V_IF[K] for path currents I_P at K fLO + IF

@@ -101,12 +101,6 @@ def v_if(params, k, code0, code90):
             i_if -= 2 * capacitance / period * sampled * v_x
             if m == 0:
                 i_if -= complex(conductance, 2 * math.pi * IF_HZ * capacitance) * v_x
-            # the measured admittance's departure from G + jwC, commuted as phasors
-            for n in (-3, -1, 1, 3):
-                measured = (complex_param(params, f"y_{p}_h{n}_p") if n > 0
-                            else complex_param(params, f"y_{p}_h{-n}_m").conjugate())
-                excess = measured - complex(conductance, 2 * math.pi * (n * flo + IF_HZ) * capacitance)
-                i_if -= switching(params, p, -n) * excess * switching(params, p, n - m) * v_x
     return complex_param(params, "zt") * i_if
 
 
