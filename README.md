@@ -24,7 +24,7 @@ Every subcircuit carries the prefix `druhm_`. The transistors of the transconduc
 
 ## Results
 
-Figures from `make test` in a clean clone of revision d8aabe5 with the shared folder beside it, run as `taskset -c 0,1 bash .ci/run` with an empty HOME and started at 00:38 UTC, which was stopped after 121 minutes in model_agree, four of its six jobs started, having used 236 CPU-minutes, and from a second clean clone of the same revision run as `taskset -c 2-7 bash .ci/run` from 02:17 UTC, which ended SIGNOFF PASS on both configurations in 4287 s with `make test` at 333.9 CPU-minutes. Both runs simulate the same netlists with the same seeds, so their figures agree: the 27 runs that both finished (the channel, seed_cal, model_cal, tia_loop and model_agree at 40 MHz) print the same figures to the last digit. The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
+Figures from `make test` in a clean clone of revision 99276a1 with the shared folder beside it, run as `taskset -c 4-7 bash .ci/run` with an empty HOME from 06:27 UTC, while `make seeds`' measurement held the other four cores. It ended SIGNOFF PASS on both configurations in 8192 s with `make test` at 477.2 CPU-minutes, both inflated by the load: the channel bench, whose runs did not change, took 78.7 minutes of runs against 55.0 in the previous run on six cores of an otherwise idle machine. No run held to two cores was made, because on this machine it needs about three hours (design notes, Cost of the sign-off). The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
 
 The rows of the specification:
 
@@ -32,10 +32,10 @@ The rows of the specification:
 |---|---|---|---|---|---|
 | HR3 before calibration, nominal code, fLO 120 MHz, typical | at least 38 dBc | 47.6 dBc | 47.6 | tt | transistors |
 | HR3 before calibration, nominal code, fLO 120 MHz | at least 32 dBc | 46.8 dBc | 46.8 to 48.2 | ss | transistors |
-| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 64.3 dBc | 64.3 to 68.9 | seed 1, 120 MHz | transistors |
-| HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 65.8 dBc | 65.8 to 68.0 | ff, 120 MHz | model |
-| HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 46.7 dBc | 46.7 to 55.7 | ss, 120 MHz | model |
-| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.62 dB | 0.44 to 0.62 | ss, 40 MHz | model and transistors |
+| HR3 after calibration at the codes the model's search picks, two mismatch seeds, typical, fLO 40 and 120 MHz | at least 46 dBc | 60.4 dBc | 60.4 to 66.2 | seed 2, 40 MHz | transistors |
+| HR3 after calibration, 200 mismatch seeds, the 21st lowest | at least 55 dBc | 66.5 dBc | 66.5 to 67.9 | ff, 120 MHz | model |
+| HR5 after HR3-optimised calibration, 21st lowest of 200 (stretch) | at least 45 dBc | 47.2 dBc | 47.2 to 55.5 | ss, 120 MHz | model |
+| Model against transistors, largest HR3 difference over three codes | at most 3 dB | 0.62 dB | 0.46 to 0.62 | ss, 40 MHz | model and transistors |
 | The three codes, lowest transistor HR3 | at least 30 dBc | 32.6 dBc | 32.6 to 33.6 | ff, 120 MHz | transistors |
 | The three codes, highest transistor HR3 | at most 45 dBc | 39.5 dBc | 37.9 to 39.5 | ss, 120 MHz | transistors |
 | Model null test, failures | 0 | 0 | 0 | tt | model |
@@ -48,13 +48,14 @@ The rows of the specification:
 | Calibration logic's self-checking bench, failed checks | 0 | 0 | 0 | | logic, Icarus |
 | Reset test, outputs unknown after reset | 0 | 0 | 0 | | logic, Icarus |
 | Stock OpenROAD flow on sky130_fd_sc_hd, routing DRC and antenna violations | 0 | 0 | 0 | | logic, routed |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 6.476 ns | 6.476 | slow | logic, routed |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.142 ns | 0.142 | fast | logic, routed |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 5.462 ns | 5.462 | slow | logic, routed |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.105 ns | 0.105 | fast | logic, routed |
 
 Own rows, each on transistors with the core extracted:
 
 | Row | Limit | Worst | Range | Where worst |
 |---|---|---|---|---|
+| HR5 after calibration in the HR5 mode, 21st lowest of 200, model | at least 55 dBc | 67.1 dBc | 67.1 to 69.6 | ff, 120 MHz |
 | Start-up at typical alone, the planted start-up fault's row | at most 2 us | 0.21 us | 0.21 | tt |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
 | Trim carry, in-phase step at 3 fLO, every carry of both paths | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
@@ -67,35 +68,39 @@ Own rows, each on transistors with the core extracted:
 | Drawn core, gain per unit of paths B and C against A at 3 fLO (extracted) | at most 0.5% | 0.051% | 0.017 to 0.051 | ff, 120 MHz |
 | Drawn core, phase of paths B and C against A at 3 fLO (extracted) | at most 0.3 deg | 0.006 deg | 0.001 to 0.006 | ss, 120 MHz |
 
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In the run on six cores `druhm` passed all 47 items of the spec check and caught all five planted faults, and `druhm_gm_core` passed DRC, LVS, its three rows and its layout fault.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In this run `druhm` passed all 48 items of the spec check and caught all five planted faults, and `druhm_gm_core` passed DRC, LVS, its three rows and its layout fault.
 
-Against the clean-clone run of revision 1293f94, the channel's and model_agree's HR3 now come from pairs at reltol 1e-3 with trtol 7 instead of trtol 1. Nominal HR3 moved from 47.6 to 47.8 dBc to 46.8 to 48.2 dBc, and model_agree's codes moved from 32.5 to 39.5 dBc to 32.6 to 39.5 dBc, with model_err from 0.41 to 0.62 dB to 0.44 to 0.62 dB, each within the floor of the new control (the design notes give the comparison). seed_cal's step control is unchanged, and its figures moved by 0.03 to 0.27 dB, within the 0.13 to 0.31 dB by which its own windows differ.
+Against the clean-clone run of revision d8aabe5, the channel, the block benches and model_agree's codes print the same figures. The parameter deck now reads the LO edges from a 10 ps step, so the model's dies moved: the calibrated model rows moved by under 1 dB, model_err reads 0.46 to 0.62 dB, and seed_cal's codes for seed 2 at 40 MHz moved by one step, where the transistors read 60.4 dBc against 68.9 dBc before (design notes, The null on mismatch dies). The HR5 mode added 15 cal_bench cases and two flip-flops to the logic, whose routed slack is now 5.462 ns (setup) and 0.105 ns (hold).
 
-Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.3 and 65.8 dBc at 120 MHz, 66.2 and 68.9 dBc at 40 MHz, against 47.6 dBc at code 32 without mismatch. The model predicts 63.6 to 72.0 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 65.8 to 68.0 dBc, where the 21st-lowest die at code 32 reads 43.2 to 45.4 dBc.
+Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.3 and 65.8 dBc at 120 MHz, 66.2 and 60.4 dBc at 40 MHz, against 47.6 dBc at code 32 without mismatch. The model predicts 67.8 to 77.6 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 66.5 to 67.9 dBc, where the 21st-lowest die at code 32 reads 43.6 to 45.5 dBc. In the HR5 mode the same 200 dies reach 67.1 to 69.6 dBc of HR5 at the 21st-lowest, and HR3 there falls to 42.1 to 50.9 dBc.
+
+The calibration logic also has an HR5 mode. With cal_hr5 high when a search starts, the output tone_hr5 rises and asks for the tone at 5 fLO + 5 MHz, and the same search nulls HR5; a change of cal_hr5 during a search acts at the next start. model_cal runs the HR5 mode on the same 200 dies (own row hr5_mode_cal, at least 55 dBc, in the own rows below), and prints what it costs in HR3.
+
+Whether the model's search finds the transistors' null on dies that no row uses is measured outside CI by `make seeds`, which runs seed_cal at tt on mismatch seeds 1 to 10 at both fLO and writes `doc/seed-table.md`. In its run on revision 99276a1 (schematic, drawn core extracted) the eight dies outside every row read 57.1 to 69.3 dBc at 40 MHz and 55.4 to 61.3 dBc at 120 MHz on transistors at the model's codes, two of the sixteen at 62 dBc or more, where the model predicted 63.7 to 81.4 and 65.4 to 73.5 dBc. The model's null is still 1 to 3 trim steps from the transistors' on such dies, so it stays on the pending list as model_null_dies; the design notes give the three attempts.
 
 Mismatch under the trim is printed by stretch rows and is on the pending list: the in-phase step of bits 3 to 5 spreads with a sigma of 0.06 to 0.17%, and the carry from 31 to 32 with 0.12 to 0.15%, against the 0.05% that would keep three sigma inside the step window.
 
 The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point, and must agree within 0.5 dB between the last two IF periods. Each bench runs its pairs at the cheapest step control whose numerical floor, the distance between H3 vectors against reltol 1e-4 with trtol 1, lies at least 10 dB under the smallest H3 that its rows judge. The channel's and model_agree's pairs (HR3 of 30 to 48 dBc) run 0.5 us at reltol 1e-3 with trtol 7, whose floor lies 65.3 to 79.8 dB under the fundamental at ss, tt and ff (0.17 to 0.92 trim steps of a side path). seed_cal's calibrated H3, 64 to 69 dBc under the fundamental, needs reltol 1e-4 (trtol 7) and 0.6 us, because at reltol 3e-4 a pair moved 0.52 dB between windows. Each comparison is recorded in the design notes, with its CPU time.
 
-`make cpu` prints where the CPU time of `make test` goes. From the run on six cores, in CPU-minutes for the parts and in wall minutes of each bench's runs, one thread a run:
+`make cpu` prints where the CPU time of `make test` goes. From the run above, on four cores beside four loaded ones, in CPU-minutes for the parts and in wall minutes of each bench's runs, one thread a run:
 
 | Part or bench | Runs | Minutes |
 |---|---|---|
 | layout | | 0.4 |
-| pytest | | 1.2 |
-| `signoff run signoff/druhm.toml` | | 331.1 |
-| model_agree | 6 | 105.7 |
-| seed_cal | 4 | 74.7 |
-| model_cal | 6 | 57.7 |
-| channel | 6 | 55.0 |
-| cal_flow (one thread) | 1 | 12.0 |
-| block benches with their mismatch samples | 222 | 22.0 |
-| model_null, cal_bench, cal_reset | 3 | 1.2 |
-| planted faults, side by side (gm_slow_bias the longest) | 5 | 9.6 wall |
-| `signoff run signoff/druhm_gm_core.toml` | | 1.1 |
-| whole `make test` | | 333.9 |
+| pytest | | 0.9 |
+| `signoff run signoff/druhm.toml` | | 474.6 |
+| model_agree | 6 | 143.7 |
+| model_cal | 6 | 127.1 |
+| seed_cal | 4 | 79.9 |
+| channel | 6 | 78.7 |
+| cal_flow (one thread) | 1 | 17.8 |
+| block benches with their mismatch samples | 222 | 30.7 |
+| model_null, cal_bench, cal_reset | 3 | 1.9 |
+| planted faults, side by side (gm_slow_bias the longest) | 5 | 10.7 wall |
+| `signoff run signoff/druhm_gm_core.toml` | | 1.3 |
+| whole `make test` | | 477.2 |
 
-That is more than twice the 150 CPU-minutes allowed, and on two cores about 170 minutes, so the cost stays on the pending list as cpu_budget after its third attempt. The HR3 pairs already run at the cheapest step control that keeps their floors, and their settle times are the shortest that keep the windows together (design notes, Step control of the HR3 pairs). What remains is the number of transistor figures that the locked rows ask for and the time this machine takes for each: about 8.3 minutes a channel pair at 120 MHz, 3.5 at 40 MHz, 9 a start-up run and 24 a calibrated pair at reltol 1e-4.
+On an idle machine the previous run took 333.9 CPU-minutes, more than twice the 150 allowed, and model_cal now costs more, because its 72 parameter decks read the LO edges at a 10 ps step and it runs the search a second time in the HR5 mode. The cost stays on the pending list as cpu_budget after its third attempt. The HR3 pairs already run at the cheapest step control that keeps their floors, and their settle times are the shortest that keep the windows together (design notes, Step control of the HR3 pairs). What remains is the number of transistor figures that the locked rows ask for and the time this machine takes for each: about 8.3 minutes a channel pair at 120 MHz, 3.5 at 40 MHz, 9 a start-up run and 24 a calibrated pair at reltol 1e-4.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 
