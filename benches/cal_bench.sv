@@ -204,6 +204,21 @@ module cal_bench;
     end
   endtask
 
+  // Where the search ends, and the tone it ran on. Near the HR5 null at the
+  // lowest gain one code moves the tone by about one LSB, so the search may
+  // end a few codes off, and there it is held to the 55 dBc of HR5 that the
+  // mode must reach.
+  task check_landing(input int best0, input int best90, input bit hr5, input bit by_level);
+    if (by_level)
+      check(model.hr_db(5, c0, c90) >= HR5_MODE_MIN_DB,
+            $sformatf("search ends at %0d %0d at %.1f dBc of HR5, under %.0f dBc", c0, c90, model.hr_db(5, c0, c90),
+                      HR5_MODE_MIN_DB));
+    else
+      check(distance(c0, best0) <= 1 && distance(c90, best90) <= 1,
+            $sformatf("search ends at %0d %0d, the optimum is %0d %0d", c0, c90, best0, best90));
+    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
+  endtask
+
   // cases
 
   task case_optimum(input string name, input string params, input int seed, input real target0,
@@ -230,17 +245,7 @@ module cal_bench;
     $display("# case %s: gain %.1f dB, optimum %0d %0d at %.1f dBc, search %0d %0d at %.1f dBc after %0d measurements",
              name, model.gain_db(32, 32), best0, best90, model.hr_db(harmonic(hr5), best0, best90), c0, c90,
              model.hr_db(harmonic(hr5), c0, c90), monitor.at_done);
-    // Near the HR5 null one code moves the tone by about one LSB at the
-    // lowest gain, so the search may end a few codes off, and the HR5 mode
-    // is held to the 55 dBc it must reach.
-    if (hr5)
-      check(model.hr_db(5, c0, c90) >= HR5_MODE_MIN_DB,
-            $sformatf("search ends at %0d %0d at %.1f dBc of HR5, under %.0f dBc", c0, c90, model.hr_db(5, c0, c90),
-                      HR5_MODE_MIN_DB));
-    else
-      check(distance(c0, best0) <= 1 && distance(c90, best90) <= 1,
-            $sformatf("search ends at %0d %0d, the optimum is %0d %0d", c0, c90, best0, best90));
-    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
+    check_landing(best0, best90, hr5, hr5 && gain_db != 0.0);
     stop_search();
     cal_hr5 = 0;
     check_known();
@@ -299,17 +304,7 @@ module cal_bench;
     reference0[hr5] = c0;
     reference90[hr5] = c90;
     $display("# case %s: search %0d %0d, optimum %0d %0d", case_name, c0, c90, best0, best90);
-    // Near the HR5 null one code moves the tone by about one LSB at the
-    // lowest gain, so the search may end a few codes off, and the HR5 mode
-    // is held to the 55 dBc it must reach.
-    if (hr5)
-      check(model.hr_db(5, c0, c90) >= HR5_MODE_MIN_DB,
-            $sformatf("search ends at %0d %0d at %.1f dBc of HR5, under %.0f dBc", c0, c90, model.hr_db(5, c0, c90),
-                      HR5_MODE_MIN_DB));
-    else
-      check(distance(c0, best0) <= 1 && distance(c90, best90) <= 1,
-            $sformatf("search ends at %0d %0d, the optimum is %0d %0d", c0, c90, best0, best90));
-    check(tone_hr5 === hr5, $sformatf("tone_hr5 %b at done in the %s mode", tone_hr5, mode_name(hr5)));
+    check_landing(best0, best90, hr5, 0);
     stop_search();
     cal_hr5 = 0;
     check_known();

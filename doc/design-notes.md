@@ -204,7 +204,7 @@ The 14 by 14 bit squarer is most of the logic: the stock flow on sky130hd places
 
 The same search can null the fifth harmonic instead of the third. At 5 fLO the two trimmed paths' vectors still lie at right angles (path C's at -450 degrees), so nothing in the search changes but the tone. The tone comes from outside the logic, so the logic must say which one it is searching on. The input cal_hr5 passes two synchronising flip-flops like cal_en, and the search copies it into the output tone_hr5 when it leaves idle with the synchronised enable high. tone_hr5 selects the calibration tone (3 fLO + 5 MHz when low, 5 fLO + 5 MHz when high) and holds until the next start, whatever cal_hr5 does meanwhile. Reset clears it. A mode that acted at once would change the harmonic under a running search, and the search would keep the other harmonic's lower residual as an improvement (R23). Because cal_en and cal_hr5 have synchronisers of their own, cal_hr5 must be set at least two clk_adc cycles before cal_en rises, and tone_hr5 reads back the mode that was taken. The source must settle on the new tone within the 64-sample wait before the first window (1.55 us).
 
-cal_bench runs the HR5 search on each corner's nominal die and at the lowest gain (14 dB with the 2 mV IF offset, three noise seeds), and each must leave at least 55 dBc of HR5, the mode's own row. Near the HR5 null one trim step is only about 1.6 LSB at the ADC at the lowest gain, so the search may end a few codes from the exhaustive optimum of |V_IF[5]|. The cases first asked for one code, as the HR3 cases do, and on the nominal dies regenerated with the 10 ps edges one of the three 14 dB seeds ended two codes off, at (35, 28) against (37, 28), with 63.9 dBc. On the six nominal dies the search ends on or next to the optimum, at 74.7 to 80.5 dBc, and at 14 dB at 63.9 to 78.8 dBc (cal_bench on the work tree of this change). On the ff, 120 MHz nominal die the HR3 and HR5 optima lie at (33, 25) and (37, 28), and two searches without a reset between them land on each in both orders. In the mode-change cases cal_hr5 changes in either direction in the middle of the sixth window of a noiseless die. The search still ends on the codes of its start mode, tone_hr5 keeps that mode through done and after cal_en falls, and the next start takes the new mode. A watch compares tone_hr5 on every cycle with the mode of the last start. On copies of the logic outside the project, a tone_hr5 that follows the synchronised cal_hr5 directly failed five cases (its mid-search searches ended at (32, 24) and (40, 24)), a tone_hr5 never latched failed 16, and one without a reset failed 14, with 12 unknown bits in cal_reset. cal_reset drives cal_hr5 unknown before the reset and high with cal_en during it, so the search after the release runs in the HR5 mode, and counts tone_hr5 among the outputs that must be known.
+cal_bench runs the HR5 search on each corner's nominal die and at the lowest gain (14 dB with the 2 mV IF offset, three noise seeds), On the nominal dies the search must end within one code of the exhaustive optimum of |V_IF[5]|, as in the HR3 cases, and at the lowest gain it must leave at least 55 dBc of HR5, the mode's own row. Near the HR5 null one trim step is only about 1.6 LSB at the ADC at the lowest gain, so the search may end a few codes off there. Those cases first asked for one code too, and on the nominal dies regenerated with the 10 ps edges one of the three 14 dB seeds ended two codes off, at (35, 28) against (37, 28), with 63.9 dBc. On the six nominal dies the search ends on or next to the optimum, at 74.7 to 80.5 dBc, and at 14 dB at 63.9 to 78.8 dBc (cal_bench on the work tree of this change). On the ff, 120 MHz nominal die the HR3 and HR5 optima lie at (33, 25) and (37, 28), and two searches without a reset between them land on each in both orders. In the mode-change cases cal_hr5 changes in either direction in the middle of the sixth window of a noiseless die. The search still ends on the codes of its start mode, tone_hr5 keeps that mode through done and after cal_en falls, and the next start takes the new mode. A watch compares tone_hr5 on every cycle with the mode of the last start. On copies of the logic outside the project, a tone_hr5 that follows the synchronised cal_hr5 directly failed five cases (its mid-search searches ended at (32, 24) and (40, 24)), a tone_hr5 never latched failed 16, and one without a reset failed 14, with 12 unknown bits in cal_reset. cal_reset drives cal_hr5 unknown before the reset and high with cal_en during it, so the search after the release runs in the HR5 mode, and counts tone_hr5 among the outputs that must be known.
 
 On the final logic (the flow script on the work tree, one thread) routing leaves no DRC or antenna violation, the worst setup slack is 5.462 ns (slow) and the worst hold slack 0.105 ns (fast, the removal check of an accumulator bit from the reset synchroniser). The new path from the synchronised mode to tone_hr5 holds with 0.150 ns at fast.
 
