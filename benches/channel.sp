@@ -37,7 +37,8 @@ rpairtr pairtr 0 1meg
 * supply, with a 20 ns ramp in the start-up run
 vdd vdd 0 pwl(0 {vstart} 20n {vdd})
 
-* bench bias current
+* bench bias current; the start-up run begins at its operating point, so the
+* 20 uA already flows there and the transconductor's bias line starts charged
 vbench vbench 0 pwl(0 {vstart} 20n {vdd})
 ibias vbench ibias 20u
 

@@ -361,3 +361,10 @@ next work was then read once more by a reviewer who had no part in it.
        step control's floor, and judges nothing by it.
      - seed_cal, the table of dies, model_agree's printed residuals
      - yes
+   * - R25
+     - The start-up run begins at its operating point, where the 20 uA
+       already holds the bias line charged.
+     - figure's condition unstated
+     - Start-up rows name it: bias current flowing before the ramp.
+     - channel bench's start-up run
+     - yes

@@ -41,7 +41,7 @@ The rows of the specification:
 | Model null test, failures | 0 | 0 | 0 | tt | model |
 | Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | transistors |
 | Supply current, fLO 120 MHz, typical | at most 9 mA | 4.29 mA | 4.29 | tt | transistors |
-| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff | transistors |
+| Start-up from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz | at most 2 us | 0.25 us | 0.14 to 0.25 | ff | transistors |
 | Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | transistors |
 | CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | transistors |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 | 5 | 0 to 5 | state 9 | transistors |
@@ -56,7 +56,7 @@ Own rows, each on transistors with the core extracted:
 | Row | Limit | Worst | Range | Where worst |
 |---|---|---|---|---|
 | HR5 after calibration in the HR5 mode, 21st lowest of 200, model | at least 55 dBc | 67.1 dBc | 67.1 to 69.6 | ff, 120 MHz |
-| Start-up at typical alone, the planted start-up fault's row | at most 2 us | 0.21 us | 0.21 | tt |
+| Start-up at typical alone, the planted start-up fault's row: from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz | at most 2 us | 0.21 us | 0.21 | tt |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff |
 | Trim carry, in-phase step at 3 fLO, every carry of both paths | 0.35 to 0.65% | 0.58% | 0.52 to 0.58 | ff, 120 MHz |
 | Trim carry, quadrature part at 3 fLO | at most 0.25% | 0.15% | 0.04 to 0.15 | tt, 120 MHz |

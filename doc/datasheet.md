@@ -31,7 +31,7 @@ The analog channel (`druhm_i`):
 |---|---|---|---|
 | rfp, rfn | in | AC-coupled | RF input, driven from a 100 ohm differential source |
 | clk8 | in | 0 to vdd | Clock at 8 x fLO, 320 to 960 MHz |
-| ibias | in | 20 uA | Bias current into a diode-connected nfet |
+| ibias | in | 20 uA | Bias current into a diode-connected nfet. The start-up figures hold with the bias current flowing before the supply ramps. When it starts with the supply, the 20 uA must first charge the transconductor's bias line, and start-up takes longer |
 | c0[5:0] | in | vdd logic | Gain trim of the 0 deg path, each step 0.5% of that path's gain, nominal 32 |
 | c90[5:0] | in | vdd logic | Gain trim of the 90 deg path, each step 0.5% of that path's gain, nominal 32 |
 | ifp, ifn | out | CM about vdd/7 | Differential IF. The CMFB holds the virtual ground and the output common mode at about vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff). Rated load 2 pF and 20 kohm a side |
@@ -93,7 +93,7 @@ Figures from make test in a clean clone of revision 99276a1 (taskset -c 4-7 bash
 | HR3 before calibration, code 32, fLO 120 MHz | at least 32 dBc | 46.8 dBc | 46.8 to 48.2 | ss, 120 MHz | schematic with the extracted core |
 | Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz | 14 to 22 dB | 15.0 dB | 15.0 to 18.1 | ff, 120 MHz | schematic with the extracted core |
 | Supply current, fLO 120 MHz, typical | at most 9 mA | 4.29 mA | 4.29 | tt, 120 MHz | schematic with the extracted core |
-| Start-up from a supply ramp, fLO 40 MHz | at most 2 us | 0.253 us | 0.137 to 0.253 | ff, 40 MHz | schematic with the extracted core |
+| Start-up from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz | at most 2 us | 0.253 us | 0.137 to 0.253 | ff, 40 MHz | schematic with the extracted core |
 | Op-amp differential loop phase margin | at least 55 deg | 65.2 deg | 65.2 to 79.5 | ff | schematic with the extracted core |
 | CMFB loop phase margin | at least 45 deg | 59.8 deg | 59.8 to 62.6 | ff | schematic with the extracted core |
 | Divider start, cycles to the legal 8-phase cycle, 16 states | at most 8 cycles | 5 cycles | 0 to 5 | tt, state 9 | schematic with the extracted core |
@@ -108,7 +108,7 @@ Figures from make test in a clean clone of revision 99276a1 (taskset -c 4-7 bash
 | Calibration logic flow, routing DRC and antenna violations | at most 0 violations | 0 violations | 0 | tt | logic |
 | Calibration logic flow, worst setup slack, 5% derate | at least 0 ns | 5.46 ns | 5.46 | tt | logic |
 | Calibration logic flow, worst hold slack, 5% derate | at least 0 ns | 0.105 ns | 0.105 | tt | logic |
-| Start-up at typical, transistors: from a supply ramp until the IF common mode and every gm bias node stay within 10 mV of final and the LO is in its legal cycle | at most 2 us | 0.208 us | 0.208 | tt, 40 MHz | schematic with the extracted core |
+| Start-up at typical, the planted start-up fault's row: from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz | at most 2 us | 0.208 us | 0.208 | tt, 40 MHz | schematic with the extracted core |
 | HR5 after calibration in the HR5 mode, 200 mismatch seeds, 90% of seeds | at least 55 dBc | 67.1 dBc | 67.1 to 69.6 | ff, 120 MHz | model |
 | Transconductor self-bias loop phase margin | at least 45 deg | 61.6 deg | 61.6 to 62.5 | ff | schematic with the extracted core |
 | Trim carry, smallest in-phase step at 3 fLO | at least 0.35% | 0.522% | 0.522 to 0.573 | ss, 40 MHz | schematic with the extracted core |

@@ -14,7 +14,7 @@ The analog channel (`druhm_i`):
 |---|---|---|---|
 | rfp, rfn | in | AC-coupled | RF input, driven from a 100 ohm differential source |
 | clk8 | in | 0 to vdd | Clock at 8 x fLO, 320 to 960 MHz |
-| ibias | in | 20 uA | Bias current into a diode-connected nfet |
+| ibias | in | 20 uA | Bias current into a diode-connected nfet. The start-up figures hold with the bias current flowing before the supply ramps. When it starts with the supply, the 20 uA must first charge the transconductor's bias line, and start-up takes longer |
 | c0[5:0] | in | vdd logic | Gain trim of the 0 deg path, each step 0.5% of that path's gain, nominal 32 |
 | c90[5:0] | in | vdd logic | Gain trim of the 90 deg path, each step 0.5% of that path's gain, nominal 32 |
 | ifp, ifn | out | CM about vdd/7 | Differential IF. The CMFB holds the virtual ground and the output common mode at about vdd/7 (0.25 V at ss, 0.26 V at tt, 0.28 V at ff). Rated load 2 pF and 20 kohm a side |
