@@ -24,7 +24,7 @@ Every subcircuit carries the prefix `druhm_`. The transistors of the transconduc
 
 ## Results
 
-Figures from `make test` in a clean clone of revision 99276a1 with the shared folder beside it, run as `taskset -c 4-7 bash .ci/run` with an empty HOME from 06:27 UTC, while `make seeds`' measurement held the other four cores. It ended SIGNOFF PASS on both configurations in 8192 s with `make test` at 477.2 CPU-minutes, both inflated by the load: the channel bench, whose runs did not change, took 78.7 minutes of runs against 55.0 in the previous run on six cores of an otherwise idle machine. No run held to two cores was made, because on this machine it needs about three hours (design notes, Cost of the sign-off). The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
+Figures from `make test` in a clean clone of revision 6a8a873 with the shared folder beside it, run as `bash .ci/run` on eight otherwise idle cores with an empty HOME from 23:22 UTC on 2026-12-21. It ended SIGNOFF PASS on both configurations in 1182 s with `make test` at 133.2 CPU-minutes. This machine ran fast that day: the channel bench, whose runs did not change, took 16.6 minutes of runs against 55.0 in the clean-clone run of revision d8aabe5 on six idle cores, and every figure printed the same as in the clean-clone run of revision 99276a1 (8192 s on four cores beside four loaded ones). No run held to two cores was made (design notes, Cost of the sign-off). The channel rows are ngspice simulations of the schematics with the drawn core extracted (capacitance only), the model rows come from the behavioural model with its parameters taken from those netlists at each corner, and the logic rows from Icarus and the OpenROAD flow. Trim codes are at 32 (nominal), with no mismatch unless a row says so. HR3 and gain are taken at 5 MHz IF with 20 mV peak differential EMF from the 100 ohm source. The datasheet, `doc/datasheet.md`, carries the same figures with every own row.
 
 The rows of the specification:
 
@@ -70,7 +70,7 @@ Own rows, each on transistors with the core extracted:
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). In this run `druhm` passed all 48 items of the spec check and caught all five planted faults, and `druhm_gm_core` passed DRC, LVS, its three rows and its layout fault.
 
-Against the clean-clone run of revision d8aabe5, the channel, the block benches and model_agree's codes print the same figures. The parameter deck now reads the LO edges from a 10 ps step, so the model's dies moved: the calibrated model rows moved by under 1 dB, model_err reads 0.46 to 0.62 dB, and seed_cal's codes for seed 2 at 40 MHz moved by one step, where the transistors read 60.4 dBc against 68.9 dBc before (design notes, The null on mismatch dies). The HR5 mode added 15 cal_bench cases and two flip-flops to the logic, whose routed slack is now 5.462 ns (setup) and 0.105 ns (hold).
+Against the clean-clone run of revision d8aabe5, the channel, the block benches and model_agree's codes print the same figures in the runs of revisions 99276a1 and 6a8a873. The parameter deck now reads the LO edges from a 10 ps step, so the model's dies moved: the calibrated model rows moved by under 1 dB, model_err reads 0.46 to 0.62 dB, and seed_cal's codes for seed 2 at 40 MHz moved by one step, where the transistors read 60.4 dBc against 68.9 dBc before (design notes, The null on mismatch dies). The HR5 mode added 15 cal_bench cases and two flip-flops to the logic, whose routed slack is now 5.462 ns (setup) and 0.105 ns (hold).
 
 Calibration works on transistors. For each of the two seeds of seed_cal the model's parameters are taken from the very netlist of the transistor run, the calibration logic searches the model with the bench ADC's rounding and noise, and the whole channel is then simulated at the codes it picks: 64.3 and 65.8 dBc at 120 MHz, 66.2 and 60.4 dBc at 40 MHz, against 47.6 dBc at code 32 without mismatch. The model predicts 67.8 to 77.6 dBc for the same codes. Over 200 dies drawn from ten mismatch runs a corner, the model's search leaves the 21st-lowest die at 66.5 to 67.9 dBc, where the 21st-lowest die at code 32 reads 43.6 to 45.5 dBc. In the HR5 mode the same 200 dies reach 67.1 to 69.6 dBc of HR5 at the 21st-lowest, and HR3 there falls to 42.1 to 50.9 dBc.
 
@@ -82,25 +82,25 @@ Mismatch under the trim is printed by stretch rows and is on the pending list: t
 
 The HR3 figure comes from two runs that differ only in the sign of the H3 tone, both from the operating point, and must agree within 0.5 dB between the last two IF periods. Each bench runs its pairs at the cheapest step control whose numerical floor, the distance between H3 vectors against reltol 1e-4 with trtol 1, lies at least 10 dB under the smallest H3 that its rows judge. The channel's and model_agree's pairs (HR3 of 30 to 48 dBc) run 0.5 us at reltol 1e-3 with trtol 7, whose floor lies 65.3 to 79.8 dB under the fundamental at ss, tt and ff (0.17 to 0.92 trim steps of a side path). seed_cal's calibrated H3, 64 to 69 dBc under the fundamental, needs reltol 1e-4 (trtol 7) and 0.6 us, because at reltol 3e-4 a pair moved 0.52 dB between windows. Each comparison is recorded in the design notes, with its CPU time.
 
-`make cpu` prints where the CPU time of `make test` goes. From the run above, on four cores beside four loaded ones, in CPU-minutes for the parts and in wall minutes of each bench's runs, one thread a run:
+`make cpu` prints where the CPU time of `make test` goes. From the run above, on eight idle cores, in CPU-minutes for the parts and in wall minutes of each bench's runs, one thread a run:
 
 | Part or bench | Runs | Minutes |
 |---|---|---|
-| layout | | 0.4 |
-| pytest | | 0.9 |
-| `signoff run signoff/druhm.toml` | | 474.6 |
-| model_agree | 6 | 143.7 |
-| model_cal | 6 | 127.1 |
-| seed_cal | 4 | 79.9 |
-| channel | 6 | 78.7 |
-| cal_flow (one thread) | 1 | 17.8 |
-| block benches with their mismatch samples | 222 | 30.7 |
-| model_null, cal_bench, cal_reset | 3 | 1.9 |
-| planted faults, side by side (gm_slow_bias the longest) | 5 | 10.7 wall |
-| `signoff run signoff/druhm_gm_core.toml` | | 1.3 |
-| whole `make test` | | 477.2 |
+| layout | | 0.2 |
+| pytest | | 0.8 |
+| `signoff run signoff/druhm.toml` | | 131.7 |
+| model_agree | 6 | 39.3 |
+| model_cal | 6 | 32.8 |
+| seed_cal | 4 | 23.6 |
+| channel | 6 | 16.6 |
+| cal_flow (one thread) | 1 | 6.5 |
+| block benches with their mismatch samples | 222 | 8.6 |
+| model_null, cal_bench, cal_reset | 3 | 0.6 |
+| planted faults, side by side (gm_slow_bias the longest) | 5 | 2.8 wall |
+| `signoff run signoff/druhm_gm_core.toml` | | 0.5 |
+| whole `make test` | | 133.2 |
 
-On an idle machine the previous run took 333.9 CPU-minutes, more than twice the 150 allowed, and model_cal now costs more, because its 72 parameter decks read the LO edges at a 10 ps step and it runs the search a second time in the HR5 mode. The cost stays on the pending list as cpu_budget after its third attempt. The HR3 pairs already run at the cheapest step control that keeps their floors, and their settle times are the shortest that keep the windows together (design notes, Step control of the HR3 pairs). What remains is the number of transistor figures that the locked rows ask for and the time this machine takes for each: about 8.3 minutes a channel pair at 120 MHz, 3.5 at 40 MHz, 9 a start-up run and 24 a calibrated pair at reltol 1e-4.
+On this day the whole `make test` used 133.2 CPU-minutes, under the 150 allowed, while on an idle machine on an earlier day revision d8aabe5, with fewer model runs than now (no HR5 mode, LO edges from a 40 ps step), used 333.9: the pace of this machine varies from day to day. No two-core run was made, so the cost stays on the pending list as cpu_budget after its third attempt. The HR3 pairs already run at the cheapest step control that keeps their floors, and their settle times are the shortest that keep the windows together (design notes, Step control of the HR3 pairs). What remains is the number of transistor figures that the locked rows ask for and the time this machine takes for each, on a slower day about 8.3 minutes a channel pair at 120 MHz, 3.5 at 40 MHz, 9 a start-up run and 24 a calibrated pair at reltol 1e-4.
 
 The crossed corners (slow and hot, fast and cold at low supply, sf and fs at both supply ends, and the passives opposite the transistors) are run outside CI by `make crossed`, which writes `doc/crossed-corners.md`. In its run started 04:55 UTC, on the circuits and benches of revision 4092917, every block row was met at every crossing, and the channel at fs, 1.98 V, the crossing where the paths match worst, read 47.9 dBc of HR3 and 16.2 dB of gain at 120 MHz. The trim carry's quadrature part at fs, 1.98 V (0.249%) and its in-phase step at ff, -40 C, 1.62 V (0.649%) sit at their limits.
 
