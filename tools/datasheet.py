@@ -17,6 +17,10 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 WHOLE_UNITS = {"cycles", "failures", "outputs", "violations"}
 
+# The condition of the start-up run: it begins at its operating point, where
+# the bench's bias current already flows before the supply ramps.
+STARTUP = "from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz"
+
 # short names of the rows, in the order of the tables
 LABELS = {
     "hr3_nominal_tt": "HR3 before calibration, code 32, fLO 120 MHz, typical",
@@ -25,8 +29,8 @@ LABELS = {
     "hr3_seed": "HR3 after calibration, fixed mismatch seeds, at the codes of the model's search, typical",
     "conv_gain": "Conversion gain, source EMF to differential IF, fLO 40 and 120 MHz",
     "idd": "Supply current, fLO 120 MHz, typical",
-    "startup": "Start-up from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz",
-    "startup_tt": "Start-up at typical, the planted start-up fault's row: from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz",
+    "startup": f"Start-up {STARTUP}",
+    "startup_tt": f"Start-up at typical, the planted start-up fault's row: {STARTUP}",
     "opamp_pm": "Op-amp differential loop phase margin",
     "cmfb_pm": "CMFB loop phase margin",
     "lo_start": "Divider start, cycles to the legal 8-phase cycle, 16 states",
