@@ -21,7 +21,7 @@ WHOLE_UNITS = {"cycles", "failures", "outputs", "violations"}
 # the bench's bias current already flows before the supply ramps.
 STARTUP = "from a 20 ns supply ramp, bias current flowing before the ramp, fLO 40 MHz"
 
-# short names of the rows, in the order of the tables
+# short names of the rows; the tables follow the order of the configurations
 LABELS = {
     "hr3_nominal_tt": "HR3 before calibration, code 32, fLO 120 MHz, typical",
     "hr3_nominal": "HR3 before calibration, code 32, fLO 120 MHz",
